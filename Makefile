@@ -1,0 +1,68 @@
+# REAXT cell library for IHP SG13G2
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+CELL ?= reaxt_axa1_1
+STUDY_WORKERS ?= 2
+
+.PHONY: all setup rules cells trace lef views extract check-extracted study test test-rules signoff pending clean
+
+all: cells views signoff
+
+# tools and the virtual environment
+setup: $(VENV)/.installed
+	@command -v pdftotext >/dev/null || { echo "installing poppler-utils for pdftotext"; \
+	  if [ "$$(id -u)" = 0 ]; then apt-get install -y poppler-utils; else sudo apt-get install -y poppler-utils; fi; }
+	@command -v pdftotext >/dev/null || { echo "error: pdftotext is missing; install Debian's poppler-utils"; exit 1; }
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
+
+# rule table from the kit's SG13G2 Layout Rules document
+rules: setup
+	$(PY) -m reaxt.rules --pdf $(PDK_ROOT)/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf --out rules/sg13g2_layout_rules.csv
+
+# GDS, LEF and trace of every cell
+cells: setup
+	$(PY) -m reaxt.build
+
+trace: setup
+	$(PY) -m reaxt.build $(CELL) --check-trace
+
+# copy the rebuilt LEF over the committed one after a layout change
+lef: cells
+	cp build/lef/*.lef lef/
+
+views: setup
+	$(PY) -m reaxt.views
+
+# the layout's own Magic extraction, walked through its truth table
+extract: cells
+	$(PY) -m reaxt.extract $(CELL)
+
+check-extracted: extract
+	$(PY) -m reaxt.study.truth check $(CELL) --netlist build/magic/$(CELL).spice --corner tt --step-ns 20
+
+study: setup
+	$(PY) -m reaxt.study.walk --workers $(STUDY_WORKERS)
+
+test: setup cells
+	$(PY) -m pytest -q
+
+test-rules: setup
+	$(PY) -m pytest -q tests/test_rules.py
+
+signoff: cells
+	signoff run signoff/reaxt.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

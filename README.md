@@ -1,0 +1,70 @@
+# REAXT
+
+REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Every cell is drawn by Python from a rule table read out of the kit's SG13G2 Layout Rules document, and every polygon edge traces back to a named rule, a kit constant or a design parameter of the cell. The cells use the 1.2 V devices `sg13_lv_nmos` and `sg13_lv_pmos`, sit in the kit's 3.78 um `CoreSite` rows and abut the kit's `sg13g2_stdcell` cells.
+
+## Cells
+
+| Cell | Function | Devices | Area | State |
+|---|---|---|---|---|
+| `reaxt_axa1_1` | Approximate XOR-based adder AXA1, Cout only (its Sum is the Cin net) | 8 | 4.32 x 3.78 um | drawn and signed off as listed below |
+| `reaxt_tap_1` | NWell and substrate ties for the tapless cells | 0 | 0.48 x 3.78 um | drawn |
+| `reaxt_fill_1`, `_2`, `_4`, `_8` | Rails, wells and implant only | 0 | 1, 2, 4 and 8 sites | drawn |
+| `reaxt_fa10_1`, `reaxt_axa2_1`, `reaxt_axa3_1` | Accurate 10-transistor adder, AXA2 and AXA3 | 10, 6, 8 | | schematics only |
+
+The adders take the paper's pin names X, Y and Cin. AXA1 has no Sum pin, because a schematic cannot short two ports without an element, so its Sum is wired to the Cin net in the block. The datasheet of each cell is in `doc/`, and the study of the adders' truth tables, error distances and settling at three corners is in `doc/study/`.
+
+The kit has no full-adder cell in this release, so the kit reference adder `kitfa` used by the study is a fixed netlist of kit cells: two `sg13g2_xor2_1` and one `sg13g2_mux2_1` (P = X xor Y, Sum = P xor Cin, Cout = P ? Cin : X).
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the list of open items. |
+| IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | Layout rules document, layer map, LEF, cell GDS, device models |
+| Python 3.11 | The `reaxt` package, installed by `make` into `.venv` with gdstk, NumPy and pytest |
+| `pdftotext` (Debian's `poppler-utils`) | Reading the layout rules document; `make` installs it when it is missing |
+| ngspice, Magic, KLayout | Simulation, extraction and the kit's DRC (the last two through `signoff`) |
+
+Every ngspice run that the project starts sets `PDK=ihp-sg13g2` itself, because the kit's `.spiceinit` loads its models from `$PDK_ROOT/$PDK` and a machine may set `PDK` to another kit.
+
+## Building and testing
+
+The two commands below do all the set-up on a fresh machine.
+
+```
+make          # build every view from source and run the sign-off
+make test     # run the test suite
+```
+
+Other targets are available while you work:
+
+| Target | Does |
+|---|---|
+| `make rules` | Regenerates `rules/sg13g2_layout_rules.csv` from the kit's SG13G2 Layout Rules document |
+| `make cells` | Draws `build/gds`, `build/lef` and `build/trace` for every cell |
+| `make trace CELL=name` | Draws one cell and fails on any edge that names no rule, kit constant or design parameter |
+| `make lef` | Copies the rebuilt LEF over the committed one after a layout change |
+| `make views` | Writes the Verilog models from the recomputed truth tables |
+| `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
+| `make study` | Runs the schematic walk of all four adders at tt, ss and cold ss and regenerates `doc/study` |
+| `make signoff` | Runs `signoff run signoff/reaxt.toml` |
+| `make pending` | Prints the open items |
+
+## Open items
+
+Every figure that is not met yet, and every cell, row and fault of the plan that is not built yet, is a row of `signoff/pending`. CI prints the list, and no release is cut while it holds a row.
+
+## Repository layout
+
+| Folder | Holds |
+|---|---|
+| `rules/` | The generated rule table |
+| `cells/NAME/` | Hand-written schematic `NAME.spice` and layout description `layout.py` |
+| `reaxt/` | Python package: rules, traced geometry, drawing, LEF, extraction, study |
+| `lef/`, `verilog/` | Committed LEF and Verilog views, equal to the rebuilt ones |
+| `benches/` | ngspice benches of the specification and the study |
+| `signoff/` | `reaxt.toml`, the locked `reaxt.limits.toml` and `pending` |
+| `tests/` | pytest suites, `tests/cases` (inputs written here), `tests/fixtures` (taken from elsewhere), `tests/faults` (planted faults) |
+| `doc/` | Datasheets, the study and `design_review.rst` |
+
+GDS, extracted netlists, waveforms and routed databases stay in `build/` and are never committed.
