@@ -1,0 +1,217 @@
+"""Row template and device stacks."""
+
+import dataclasses
+
+from reaxt.layout import Drawing
+from reaxt.trace import TraceError, Value, largest, least
+
+METAL = "Metal1.drawing"
+
+
+def common(source):
+    """Named values that every row cell shares."""
+    rule, const, half = source.rule, source.const, source.half
+    names = {}
+    names["tie_half"] = source.define("tie_half", half(rule("Cnt.a")) + rule("Cnt.c"))
+    names["rail_half"] = source.define("rail_half", half(const("RAIL_W")))
+    tie_psd = source.define("tie_psd", names["tie_half"] + rule("pSD.c1"))
+    names["tie_psd"] = tie_psd
+    names["nmos_bottom"] = source.define("nmos_bottom", largest(
+        names["tie_half"] + rule("Act.b"), names["tie_half"] + rule("Gat.d") + rule("Gat.c"), tie_psd + rule("pSD.j")))
+    names["activ_side"] = source.define("activ_side", largest(
+        half(rule("Act.b")), rule("pSD.c") - const("KIT_PSD_SIDE"), rule("Act.b") - const("KIT_ACTIV_SIDE")))
+    names["cnt_pitch"] = source.define("cnt_pitch", rule("Cnt.a") + rule("Cnt.b"))
+    names["pin_w"] = source.define("pin_w", rule("V1.a") + rule("V1.c") + rule("V1.c"))
+    return names
+
+
+def template(name, source, kind="CORE"):
+    """Rails, wells, implant and boundary of a cell of the parameter 'sites' sites."""
+    const, rule = source.const, source.rule
+    width = source.define("cell_w", source.param("sites") * const("SITE_W"))
+    height = const("ROW_H")
+    names = common(source)
+    zero = width - width
+    drawing = Drawing(name, source, width, height, kind)
+    drawing.names = names
+
+    # rails
+    rail = names["rail_half"]
+    vss = drawing.rect(METAL, zero, -rail, width, rail, "VSS")
+    vdd = drawing.rect(METAL, zero, height - rail, width, height + rail, "VDD")
+    drawing.pin("VDD", "INOUT", "POWER")
+    drawing.pin("VSS", "INOUT", "GROUND")
+    drawing.label("VDD", vdd)
+    drawing.label("VSS", vss)
+
+    # wells and implant
+    drawing.rect("NWell.drawing", -const("KIT_NWELL_SIDE"), const("KIT_NWELL_BOTTOM"),
+                 width + const("KIT_NWELL_SIDE"), const("KIT_NWELL_TOP"))
+    tie_bottom = height - names["tie_half"]
+    drawing.rect("pSD.drawing", -const("KIT_PSD_SIDE"), const("KIT_PSD_BOTTOM"),
+                 width + const("KIT_PSD_SIDE"), tie_bottom - rule("pSD.d1"))
+
+    # Draw the substrate tie's implant in every cell, because a kit cell's own strip alone is under pSD.k.
+    drawing.rect("pSD.drawing", -const("KIT_PSD_SIDE"), -names["tie_psd"], width + const("KIT_PSD_SIDE"), names["tie_psd"])
+
+    # boundary
+    drawing.rect("prBoundary.boundary", zero, zero, width, height)
+    return drawing
+
+
+@dataclasses.dataclass
+class Terminal:
+    row: str
+    net: str
+    gap: int
+    x: Value
+
+
+class Stack:
+    """NMOS and PMOS islands that share one poly column per gate."""
+
+    def __init__(self, drawing, gates, rows, length):
+        self.drawing, self.source = drawing, drawing.source
+        self.gates, self.rows, self.length = gates, rows, length
+        self.terminals = []
+        for row, (islands, _, _) in rows.items():
+            found = [island[1::2] for island in islands]
+            if [net for island in found for net in island] != gates:
+                raise TraceError(f"{drawing.name}: the {row} gates {found} are not in the column order {gates}")
+        self._place()
+
+    def _breaks(self, row):
+        """Gap indices at which the row's diffusion is broken."""
+        islands, at, found = self.rows[row][0], 0, set()
+        for island in islands[:-1]:
+            at += len(island) // 2
+            found.add(at)
+        return found
+
+    def _place(self):
+        rule, half, names = self.source.rule, self.source.half, self.drawing.names
+        shared = self.source.define("gap_shared", rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.f"))
+        broken = self.source.define("gap_break", rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c") + rule("Act.b")
+                                    + rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f"))
+        self.to_contact = self.source.define("gate_to_contact", rule("Cnt.f") + half(rule("Cnt.a")))
+        edge = self.source.define("contact_edge", half(rule("Cnt.a")) + rule("Cnt.c"))
+        breaks = {row: self._breaks(row) for row in self.rows}
+        left = names["activ_side"] + rule("Cnt.c") + rule("Cnt.a") + rule("Cnt.f")
+        self.left, self.right = [], []
+        for k, gate in enumerate(self.gates):
+            if k:
+                gap = broken if any(k in found for found in breaks.values()) else shared
+                left = self.right[-1] + gap
+            self.left.append(self.source.define(f"g{k}_{gate}_left", left))
+            self.right.append(self.left[-1] + self.length)
+        self.edge = edge
+
+        # terminals
+        for row, (islands, _, _) in self.rows.items():
+            at = 0
+            for island in islands:
+                count = len(island) // 2
+                for j, net in enumerate(island[0::2]):
+                    gap = at + j
+                    if j == 0:
+                        x = self.left[gap] - self.to_contact
+                    else:
+                        x = self.right[gap - 1] + self.to_contact
+                    self.terminals.append(Terminal(row, net, gap, x))
+                at += count
+
+    def terminal(self, row, net, gap):
+        found = [t for t in self.terminals if (t.row, t.net, t.gap) == (row, net, gap)]
+        if len(found) != 1:
+            raise TraceError(f"{self.drawing.name}: no single {row} terminal {net} at gap {gap}")
+        return found[0]
+
+    def contacts_y(self, row):
+        """Bottom edges of the contacts of one row's columns, packed from the Activ's bottom."""
+        source, rule = self.source, self.source.rule
+        _, bottom, top = self.rows[row]
+        found, y = [], bottom + rule("Cnt.c")
+        while (y + rule("Cnt.a") + rule("Cnt.c")).nm <= top.nm:
+            found.append(source.define(f"{row}_cont{len(found)}", y))
+            y = found[-1] + self.drawing.names["cnt_pitch"]
+        if not found:
+            raise TraceError(f"{self.drawing.name}: the {row} row holds no contact")
+        return found
+
+    def draw(self):
+        rule, drawing = self.source.rule, self.drawing
+        half_contact = self.source.half(rule("Cnt.a"))
+        self.straps = {}
+        for row, (islands, bottom, top) in self.rows.items():
+            lows = self.contacts_y(row)
+            at = 0
+            for island in islands:
+                terminals = [self.terminal(row, net, at + j) for j, net in enumerate(island[0::2])]
+                drawing.rect("Activ.drawing", terminals[0].x - self.edge, bottom, terminals[-1].x + self.edge, top)
+                for t in terminals:
+                    for low in lows:
+                        drawing.rect("Cont.drawing", t.x - half_contact, low, t.x + half_contact, low + rule("Cnt.a"))
+                    strap_bottom = lows[0] - rule("M1.c1")
+                    strap_top = lows[-1] + rule("Cnt.a") + rule("M1.c1")
+                    self.straps[(row, t.net, t.gap)] = (strap_bottom, strap_top)
+                at += len(island) // 2
+
+        # poly columns
+        nmos_bottom = min(bottom for _, bottom, _ in self.rows.values())
+        pmos_top = max(top for _, _, top in self.rows.values())
+        self.poly_bottom = nmos_bottom - rule("Gat.c")
+        self.poly_top = pmos_top + rule("Gat.c")
+        for k, gate in enumerate(self.gates):
+            drawing.rect("GatPoly.drawing", self.left[k], self.poly_bottom, self.right[k], self.poly_top, gate)
+
+    def strap(self, row, net, gap, width=None, down_to=None, up_to=None):
+        """Metal1 over a contact column, optionally stretched to a rail or a track."""
+        t = self.terminal(row, net, gap)
+        bottom, top = self.straps[(row, net, gap)]
+        bottom = down_to if down_to is not None else bottom
+        top = up_to if up_to is not None else top
+        half = self.source.half(width) if width is not None else self.source.half(self.source.rule("Cnt.a"))
+        return self.drawing.rect(METAL, t.x - half, bottom, t.x + half, top, net)
+
+    def gate_contact(self, k, x, low, net):
+        """A poly pad and contact centred on x with its bottom at low, joined to gate column k, and Metal1 over it."""
+        rule, half = self.source.rule, self.source.half
+        drawing, half_contact = self.drawing, half(rule("Cnt.a"))
+        drawing.rect("Cont.drawing", x - half_contact, low, x + half_contact, low + rule("Cnt.a"))
+        pad_left, pad_right = x - half_contact - rule("Cnt.d"), x + half_contact + rule("Cnt.d")
+        pad_bottom, pad_top = low - rule("Cnt.d"), low + rule("Cnt.a") + rule("Cnt.d")
+        drawing.rect("GatPoly.drawing", least(pad_left, self.left[k]), pad_bottom, largest(pad_right, self.right[k]), pad_top, net)
+        return drawing.rect(METAL, x - half_contact - rule("M1.c1"), low, x + half_contact + rule("M1.c1"),
+                            low + rule("Cnt.a"), net)
+
+
+def require(condition, drawing, text):
+    """Stop a drawing whose derived positions break a rule that no single expression holds."""
+    if not condition:
+        raise TraceError(f"{drawing.name}: {text}")
+
+
+def tap(name, source):
+    """NWell tie under VDD and substrate tie under VSS."""
+    rule, half = source.rule, source.half
+    drawing = template(name, source, "TAP")
+    names, width, height = drawing.names, drawing.width, drawing.height
+    zero, tie, contact = width - width, names["tie_half"], half(rule("Cnt.a"))
+
+    # Put the tie contacts on the site centres, where the kit's cells in the next row have theirs.
+    middle = source.define("tie_x", half(source.const("SITE_W")))
+
+    # NWell tie
+    drawing.rect("Activ.drawing", zero, height - tie, width, height + tie, "VDD")
+    drawing.rect("Cont.drawing", middle - contact, height - contact, middle + contact, height + contact)
+
+    # substrate tie
+    drawing.rect("Activ.drawing", zero, -tie, width, tie, "VSS")
+    drawing.rect("Cont.drawing", middle - contact, -contact, middle + contact, contact)
+    require(source.parameters["sites"] == 1, drawing, "the tap holds one contact per tie, so it is one site wide")
+    return drawing
+
+
+def fill(name, source):
+    """Rails, wells and implant only."""
+    return template(name, source, "FILL")

@@ -1,0 +1,140 @@
+"""Edge trace of the drawn cells."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from reaxt import build, kit, rules, trace
+from reaxt.layout import Drawing
+from reaxt.trace import Source, TraceError, Value
+
+ROOT = Path(__file__).resolve().parent.parent
+FAULT = ROOT / "tests" / "faults" / "lower_act_b.patch"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load()
+
+
+@pytest.mark.parametrize("name", build.names())
+def test_every_edge_traces(name, table):
+    found = build.drawing(name, table)
+    assert build.trace_problems(found) == []
+    assert len(found.trace_rows()) == 4 * len(found.rects)
+
+
+def _check(rows, definitions=(), parameters=None, table=None):
+    return trace.check(rows, list(definitions), table or rules.load(), kit.constants(), parameters or {})
+
+
+def _row(expression):
+    return {"cell": "case", "polygon": 0, "layer": "Metal1.drawing", "side": "left", "expression": expression}
+
+
+def test_rule_constant_and_parameter_pass(table):
+    assert _check([_row("M1.b + KIT_PSD_SIDE + wn")], parameters={"wn": 640}, table=table) == []
+
+
+def test_bare_number_fails(table):
+    problems = _check([_row("M1.b + 5")], table=table)
+    assert problems and "bare number" in problems[0]
+
+
+def test_unknown_name_fails(table):
+    problems = _check([_row("M1.b + M1.zz")], table=table)
+    assert problems and "M1.zz" in problems[0]
+
+
+def test_expression_without_names_fails(table):
+    assert _check([_row("()")], table=table)
+
+
+def test_garbled_expression_fails(table):
+    problems = _check([_row("M1.b ? Cnt.a")], table=table)
+    assert problems and "cannot read" in problems[0]
+
+
+def test_definition_chain_resolves(table):
+    definitions = [{"name": "track", "expression": "M1.b + Cnt.a"}, {"name": "upper", "expression": "track + M1.b"}]
+    assert _check([_row("upper - half(Cnt.a)")], definitions, table=table) == []
+
+
+def test_definition_with_bare_number_fails(table):
+    definitions = [{"name": "track", "expression": "M1.b + 40"}]
+    assert _check([_row("track")], definitions, table=table)
+
+
+def test_circular_definition_fails(table):
+    definitions = [{"name": "a", "expression": "b + M1.b"}, {"name": "b", "expression": "a"}]
+    assert _check([_row("a")], definitions, table=table)
+
+
+def test_arithmetic_refuses_bare_numbers(table):
+    value = Source(table).rule("M1.b")
+    with pytest.raises(TraceError):
+        value + 5
+
+
+def test_off_grid_edge_fails(table):
+    source = Source(table, {"odd": 3})
+    drawing = Drawing("case", source, source.param("odd"), source.param("odd"))
+    zero = source.param("odd") - source.param("odd")
+    with pytest.raises(TraceError, match="grid"):
+        drawing.rect("Metal1.drawing", zero, zero, source.param("odd"), source.param("odd") + source.rule("M1.b"))
+
+
+def test_half_rounds_away_from_the_rule(table):
+    source = Source(table, {"odd": 15})
+    assert source.half(source.param("odd")).nm == 10
+
+
+def test_missing_kit_fails_plainly(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.root()
+
+
+def test_wrong_kit_root_fails_plainly(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError, match="holds no ihp-sg13g2"):
+        kit.root()
+
+
+# planted spacing fault
+
+def _lowered_rule():
+    """The rule name, old and new values that the planted patch writes."""
+    text = FAULT.read_text()
+    assert text.splitlines()[0].lower().startswith("# deliberate test bug")
+    old = re.search(r"^-([\w.]+),[^\n]*,([\d.]+),um,min$", text, re.M)
+    new = re.search(r"^\+([\w.]+),[^\n]*,([\d.]+),um,min$", text, re.M)
+    assert old and new and old[1] == new[1]
+    return old[1], round(float(old[2]) * 1000), round(float(new[2]) * 1000)
+
+
+def test_planted_rule_is_lowered_by_ten_nm_or_more():
+    name, old, new = _lowered_rule()
+    assert old - new >= 10, f"{name} is lowered by {old - new} nm only"
+
+
+def test_planted_rule_binds_in_axa1(table):
+    name, old, _ = _lowered_rule()
+    assert table.nm(name) == old
+    found = build.drawing("reaxt_axa1_1", table)
+    activ = [rect for rect in found.rects if rect.layer == "Activ.drawing"]
+    gaps = []
+    for rect in activ:
+        for other in activ:
+            if other.left.nm > rect.right.nm and other.bottom.nm < rect.top.nm and rect.bottom.nm < other.top.nm:
+                gaps.append(other.left.nm - rect.right.nm)
+    assert min(gaps) == old
+
+
+def test_trace_command_fails_on_unknown_cell(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "reaxt.build", "nocell", "--out", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and "nocell has no layout description" in result.stderr
