@@ -1,0 +1,3 @@
+* reaxt_fill_8 schematic
+.subckt reaxt_fill_8 VDD VSS
+.ends reaxt_fill_8
