@@ -1,0 +1,1 @@
+"""Schematic study of the REAXT adders"""
