@@ -8,7 +8,7 @@ export PDK_ROOT
 CELL ?= reaxt_axa1_1
 STUDY_WORKERS ?= 2
 
-.PHONY: all setup rules cells trace lef views extract check-extracted study test test-rules signoff pending clean
+.PHONY: all setup rules cells trace update-views views extract check-extracted study test test-rules signoff pending clean
 
 all: cells views signoff
 
@@ -35,9 +35,10 @@ cells: setup
 trace: setup
 	$(PY) -m reaxt.build $(CELL) --check-trace
 
-# copy the rebuilt LEF over the committed one after a layout change
-lef: cells
+# copy the rebuilt LEF and Verilog over the committed views after a change
+update-views: cells views
 	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
 
 views: setup
 	$(PY) -m reaxt.views
@@ -51,6 +52,8 @@ check-extracted: extract
 
 study: setup
 	$(PY) -m reaxt.study.walk --workers $(STUDY_WORKERS)
+	$(PY) -m reaxt.study.truth report
+	$(PY) -m reaxt.study.energy
 
 test: setup cells
 	$(PY) -m pytest -q

@@ -43,7 +43,7 @@ Other targets are available while you work:
 | `make rules` | Regenerates `rules/sg13g2_layout_rules.csv` from the kit's SG13G2 Layout Rules document |
 | `make cells` | Draws `build/gds`, `build/lef` and `build/trace` for every cell |
 | `make trace CELL=name` | Draws one cell and fails on any edge that names no rule, kit constant or design parameter |
-| `make lef` | Copies the rebuilt LEF over the committed one after a layout change |
+| `make update-views` | Copies the rebuilt LEF and Verilog over the committed views after a change |
 | `make views` | Writes the Verilog models from the recomputed truth tables |
 | `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
 | `make study` | Runs the schematic walk of all four adders at tt, ss and cold ss and regenerates `doc/study` |
