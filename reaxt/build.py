@@ -5,7 +5,7 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from reaxt import kit, trace
+from reaxt import kit, row, trace
 from reaxt.trace import Source, TraceError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,7 +29,9 @@ def description(name):
 
 def drawing(name, table=None):
     module = description(name)
-    return module.draw(name, Source(table, module.PARAMETERS))
+    found = module.draw(name, Source(table, module.PARAMETERS))
+    row.check_sides(found)
+    return found
 
 
 def build(name, out=BUILD, table=None):

@@ -127,7 +127,6 @@ def _nm(value):
 def inverter_wells():
     """NWell and PMOS pSD edges of sg13g2_inv_1, which every row cell of the kit shares."""
     cell = _cell("sg13g2_inv_1")
-    width = site()[0] * 3
     (nwell,) = _boxes(cell, "NWell.drawing")
     upper = [box for box in _boxes(cell, "pSD.drawing") if box[0][1] > 0]
     if len(upper) != 1:
@@ -137,7 +136,6 @@ def inverter_wells():
         "KIT_NWELL_BOTTOM": _nm(nwell[0][1]),
         "KIT_NWELL_TOP": _nm(nwell[1][1]),
         "KIT_NWELL_SIDE": -_nm(nwell[0][0]),
-        "KIT_NWELL_SIDE_RIGHT": _nm(nwell[1][0]) - width,
         "KIT_PSD_BOTTOM": _nm(psd[0][1]),
         "KIT_PSD_SIDE": -_nm(psd[0][0]),
     }
@@ -147,6 +145,7 @@ def inverter_wells():
 def side_clearances():
     """Least distance from a cell's side to core Activ, GatPoly and Metal1 over every kit row cell."""
     height = site()[1]
+    tie = max(_nm(box[1][1]) for box in _boxes(_cell("sg13g2_inv_1"), "Activ.drawing") if box[0][1] < 0)
     found = {}
     for cell in _library().cells:
         boundary = _boxes(cell, "prBoundary.boundary")
@@ -156,7 +155,7 @@ def side_clearances():
         for name, key in (("Activ.drawing", "KIT_ACTIV_SIDE"), ("GatPoly.drawing", "KIT_POLY_SIDE"), ("Metal1.drawing", "KIT_METAL1_SIDE")):
             for (x0, y0), (x1, y1) in _boxes(cell, name):
                 # Skip the rails and the ties under them, which every cell shares edge to edge.
-                if _nm(y0) <= 160 or _nm(y1) >= height - 160:
+                if _nm(y0) <= tie or _nm(y1) >= height - tie:
                     continue
                 distance = min(_nm(x0), width - _nm(x1))
                 found[key] = min(found.get(key, distance), distance)
@@ -182,7 +181,6 @@ SOURCES = {
     "KIT_NWELL_BOTTOM": "NWell of sg13g2_inv_1, kit GDS",
     "KIT_NWELL_TOP": "NWell of sg13g2_inv_1, kit GDS",
     "KIT_NWELL_SIDE": "NWell of sg13g2_inv_1 past its left side, kit GDS",
-    "KIT_NWELL_SIDE_RIGHT": "NWell of sg13g2_inv_1 past its right side, kit GDS",
     "KIT_PSD_BOTTOM": "PMOS pSD of sg13g2_inv_1, kit GDS",
     "KIT_PSD_SIDE": "PMOS pSD of sg13g2_inv_1 past its side, kit GDS",
     "KIT_ACTIV_SIDE": "least Activ to side distance over kit row cells, kit GDS",

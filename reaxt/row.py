@@ -18,8 +18,7 @@ def common(source):
     names["tie_psd"] = tie_psd
     names["nmos_bottom"] = source.define("nmos_bottom", largest(
         names["tie_half"] + rule("Act.b"), names["tie_half"] + rule("Gat.d") + rule("Gat.c"), tie_psd + rule("pSD.j")))
-    names["activ_side"] = source.define("activ_side", largest(
-        half(rule("Act.b")), rule("pSD.c") - const("KIT_PSD_SIDE"), rule("Act.b") - const("KIT_ACTIV_SIDE")))
+    names["activ_side"] = source.define("activ_side", side_margins(source)["Activ.drawing"])
     names["cnt_pitch"] = source.define("cnt_pitch", rule("Cnt.a") + rule("Cnt.b"))
     names["pin_w"] = source.define("pin_w", rule("V1.a") + rule("V1.c") + rule("V1.c"))
     return names
@@ -183,6 +182,30 @@ class Stack:
         drawing.rect("GatPoly.drawing", least(pad_left, self.left[k]), pad_bottom, largest(pad_right, self.right[k]), pad_top, net)
         return drawing.rect(METAL, x - half_contact - rule("M1.c1"), low, x + half_contact + rule("M1.c1"),
                             low + rule("Cnt.a"), net)
+
+
+def side_margins(source):
+    """Least distance from a side for core shapes, so that they clear the closest kit shapes and their own mirror."""
+    rule, const, half = source.rule, source.const, source.half
+    return {
+        "Activ.drawing": largest(half(rule("Act.b")), rule("pSD.c") - const("KIT_PSD_SIDE"), rule("Act.b") - const("KIT_ACTIV_SIDE")),
+        "GatPoly.drawing": largest(half(rule("Gat.b")), rule("Gat.b") - const("KIT_POLY_SIDE")),
+        "Metal1.drawing": largest(half(rule("M1.b")), rule("M1.b") - const("KIT_METAL1_SIDE")),
+    }
+
+
+def check_sides(drawing):
+    """Fail a core shape that comes closer to a side than its margin; rails and ties span the cell and are shared."""
+    margins = side_margins(drawing.source)
+    width = drawing.width.nm
+    for rect in drawing.rects:
+        margin = margins.get(rect.layer)
+        if margin is None or (rect.left.nm <= 0 and rect.right.nm >= width):
+            continue
+        distance = min(rect.left.nm, width - rect.right.nm)
+        if distance < margin.nm:
+            raise TraceError(f"{drawing.name}: {rect.layer} at {rect.left.nm} to {rect.right.nm} nm is {distance} nm "
+                             f"from a side, under {margin.expr} = {margin.nm} nm")
 
 
 def require(condition, drawing, text):

@@ -138,3 +138,28 @@ def test_trace_command_fails_on_unknown_cell(tmp_path):
     result = subprocess.run([sys.executable, "-m", "reaxt.build", "nocell", "--out", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1 and "nocell has no layout description" in result.stderr
+
+
+# side margins
+
+def _with_metal(table, left_nm):
+    from reaxt import row
+    source = Source(table, {"sites": 2, "left": left_nm, "wide": 160})
+    drawing = row.template("case", source)
+    left = source.param("left")
+    drawing.rect("Metal1.drawing", left, drawing.names["nmos_bottom"], left + source.param("wide"),
+                 drawing.names["nmos_bottom"] + source.param("wide"), "A")
+    return row, drawing
+
+
+def test_metal_at_its_margin_passes(table):
+    margin = max(table.nm("M1.b") // 2, table.nm("M1.b") - kit.constants()["KIT_METAL1_SIDE"])
+    row, drawing = _with_metal(table, margin)
+    row.check_sides(drawing)
+
+
+def test_metal_just_inside_its_margin_fails(table):
+    margin = max(table.nm("M1.b") // 2, table.nm("M1.b") - kit.constants()["KIT_METAL1_SIDE"])
+    row, drawing = _with_metal(table, margin - 5)
+    with pytest.raises(TraceError, match="from a side"):
+        row.check_sides(drawing)

@@ -1,0 +1,123 @@
+REAXT design review table
+=========================
+
+This table holds every finding of the plan's design review, the cases of the second review of the plan, and the faults found while building the first cells. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the part is not built yet, the row names its line in ``signoff/pending``, and the rule that the part must keep is written in ``doc/library.md``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The carry multiplexer of fa10, AXA2 and AXA3 is selected by the XNOR output I, which is a passed high at X = Y = 1, so after 010 to 110 Cout loses a second threshold. A DC truth table still shows a valid 1.
+     - blocks the release
+     - The schematic walk of all 64 transitions at tt, ss and cold ss ran before any of these layouts. It confirms the case (Cout 0.48 V at 20 ns at tt for fa10, 0.45 V after 1 us at cold ss) and finds a second one: a low passed by two PMOS devices into row 100 (0.59 to 0.73 V at 20 ns, never valid at cold ss). Truth tables come from timed walks only. The faithful cells are kept as measured and the restored variants follow.
+     - ``make study`` (``doc/study/walk_summary.md``), ``tests/test_walk.py``, ``tests/test_study.py``; open as ``plan:cell:reaxt_fa10_1``, ``plan:cell:reaxt_axa2_1``, ``plan:cell:reaxt_axa3_1``, ``plan:cell:restored_variants``
+   * - 2
+     - A keeper in the restoring inverter holds a PMOS-passed low above the trip point at cold ss, and a carry ring with keepers never starts.
+     - wrong result
+     - No keeper on a net driven through a PMOS, and the trip point is placed from the walk's levels. The walk shows that no trip point separates the XNOR adders' levels at 20 ns at any corner, so the restored variants come first.
+     - open as ``plan:cell:reaxt_rinv_1`` and ``plan:study:ring_oscillators``
+   * - 3
+     - The kit's ``.spiceinit`` loads models from ``$PDK_ROOT/$PDK``, and this machine sets ``PDK=sky130A``, so ngspice cannot find the SG13G2 models.
+     - blocks the release
+     - Every ngspice run goes through ``reaxt/spice.py``, which sets ``PDK=ihp-sg13g2`` and one thread itself, and a missing ``PDK_ROOT`` is a plain error.
+     - ``tests/test_spice_env.py`` (a deck run with ``PDK=nokit`` inherited, and one with ``PDK_ROOT`` unset)
+   * - 4
+     - A 65-word vector ring applies its first self-transition twice per lap.
+     - degrades
+     - The study already walks the cyclic 64-vector de Bruijn sequence, each ordered pair once per lap. The shuttle's vector chain will hold the same 64 words.
+     - ``tests/test_walk.py`` (every pair once, a doubled pair and a 65-word ring fail); open as ``plan:block:shuttle_core``
+   * - 5
+     - A rule lowered by less than the 5 nm grid, or on a rule that binds no edge, leaves the planted spacing fault passing DRC.
+     - degrades
+     - The planted fault lowers Act.b from 0.21 to 0.20 um, and a test shows that Act.b is the spacing between AXA1's diffusion islands.
+     - ``tests/test_trace.py`` (lowered by 10 nm or more, binding in AXA1); faults ``act_b_lowered`` (drc) and ``act_b_lowered_table`` (rule-table test)
+   * - 6
+     - Counting only the cell's supply and inputs hides the crowbar current of the loads at degraded levels, and leakage from the supply alone misses the input pins' share.
+     - wrong result
+     - The energy bench will report the load's supply beside the cell's and compare totals. Case 1 of the second review changes how the inputs are counted.
+     - open as ``plan:study:energy_per_transition`` and ``plan:study:leakage``
+   * - 7
+     - With all adders on one core supply, one adder's energy is 0.2 % of what the supply measures.
+     - wrong result
+     - Each adder gets its own slot with its own supply pad. Case 2 of the second review adds the rail and well gaps that keep the supplies apart.
+     - open as ``plan:block:shuttle_core``
+   * - 8
+     - A short ``kitfa`` ring divided by 2 is too fast for a 4 mA output pad.
+     - wrong result
+     - A stated stage count, a ripple divider of at least 2^8 and a 16 mA or 30 mA pad.
+     - open as ``plan:study:ring_oscillators`` and ``plan:die:pads_and_seal_ring``
+   * - 9
+     - A passed high creeps for microseconds, so swing, leakage and energy depend on when they are read.
+     - blocks the release
+     - The library states one vector time, 20 ns (``step_ns = 20``), at which signoff's logic check reads AXA1 at tt and ss. The supply bench takes leakage at the DC operating point.
+     - ``signoff run`` (logic, spec); the characteriser is open as ``reaxt:liberty`` and ``reaxt:arcs``
+   * - 10
+     - Characterising four adders at two corners takes about 11 minutes on 2 cores.
+     - degrades
+     - The characteriser will report its core-seconds and size its grids to the budget. The schematic walk reports its own (about 500 core-seconds for 12 walks).
+     - open as ``reaxt:liberty``
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - S1
+     - V times I at an input pin integrates to +C V^2 / 2 on a rise and -C V^2 / 2 on a fall, so over the cyclic 64 transitions it sums to zero while the driver's supply pays C V^2 per cycle. Pass-transistor adders charge most of their nodes through their inputs, so their energy reads low.
+     - wrong result
+     - Held. A buffer driving 5 fF gives +3.600 and -3.600 fJ at the pin, and 8.018 fJ from its own supply less the unloaded buffer (7.2 fJ by hand). The energy bench must count the input buffers' own supply, less the same buffers unloaded, for ``kitfa`` too. The rule is in ``doc/library.md``.
+     - ``tests/test_study.py`` (pin energy against the hand calculation); open as ``plan:study:energy_per_transition:driver_supply``
+   * - S2
+     - Fill and tap cells carry the rails and the NWell, and flipped rows share a VDD rail, so continuous rows join every slot's supply into one net.
+     - wrong result
+     - Held by reading the row template: the fill and tap cells draw the rails and NWell edge to edge. Each slot needs its own region and VDD net, with rail and NWell gaps and no fill across them, kept apart in the block's LVS netlist. No simulation serves here, because the case is one of connectivity.
+     - open as ``plan:block:shuttle_core:slot_supplies``
+   * - S3
+     - Nothing holds the restored adders to the shuttle's vector period, so a restored cell that settles in 100 ns passes a 1 us truth table.
+     - wrong result
+     - Held. The library states the vector period, 20 ns, and the walk shows that the faithful cells do not settle in it (010 to 110 at tt). Each restored adder must read all 64 transitions correctly after its restoring stage within 20 ns less register delay and setup, at tt and ss.
+     - ``doc/study/walk_summary.md``; open as ``plan:cell:restored_variants:vector_period``
+
+Faults found while building the first cells
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - B1
+     - A tapless cell has no substrate-tie implant, so a kit ``sg13g2_fill_1`` beside it keeps a tie implant of 0.22 um2, under pSD.k.
+     - blocks the release
+     - Every REAXT cell draws the substrate-tie implant under VSS, 0.18 um either side of the rail.
+     - ``signoff run`` (abutment)
+   * - B2
+     - An NMOS gate 0.4 um above the rail sits 0.22 um from the tie implant of a kit cell in the next row, under pSD.j.
+     - blocks the release
+     - NMOS diffusion starts pSD.j above that implant, at 0.48 um.
+     - ``signoff run`` (abutment)
+   * - B3
+     - A tap contact off the site centre meets a kit cell's tie contact in the next row, under Cnt.b.
+     - blocks the release
+     - Tap contacts sit on the site centres, as the kit's do.
+     - ``signoff run`` (abutment)

@@ -14,7 +14,7 @@ Every REAXT cell is a row cell on the kit's `CoreSite` and abuts the kit's `sg13
 | Substrate tie implant (pSD) | 0.18 um either side of y = 0 (half a tie plus pSD.c1), in every cell | rule table |
 | NMOS Activ | from y = 0.48 um, pSD.j above the tie implant that a kit cell in the next row draws | rule table |
 | PMOS Activ | at least NW.c inside the NWell | rule table |
-| Activ | at least 0.11 um from a side, so that the kit's 0.07 um pSD overhang still encloses it by pSD.c | rule table and the kit's GDS |
+| Activ, GatPoly and Metal1 off the rails and ties | at least 0.11, 0.09 and 0.09 um from a side, so that they clear the closest kit shapes (0.11, 0.105 and 0.105 um from their sides) and their own mirror, and the kit's 0.07 um pSD overhang still encloses Activ by pSD.c; `make cells` fails a shape that comes closer | rule table and the kit's GDS |
 | Pins | Metal1, each pin shape on Metal1.pin with its name on Metal1.text | kit cell LEF and GDS |
 | Boundary | prBoundary from (0, 0) to the cell's width and height | kit cell GDS |
 

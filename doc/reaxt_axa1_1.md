@@ -1,0 +1,78 @@
+# reaxt_axa1_1 datasheet
+
+`reaxt_axa1_1` is the approximate XOR-based adder AXA1 of "Approximate XOR/XNOR-based Adders for Inexact Computing" (Section III.3.2), drawn for IHP SG13G2 at 1.2 V. Its Sum is the Cin net itself, and its Cout comes from an output inverter, so Cout swings from rail to rail. Both outputs are exact in 4 of the 8 input rows, and the total error distance is 4.
+
+## Function
+
+| X | Y | Cin | Cout | Sum (Cin net) | Exact sum | Error distance |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 | 1 | 1 | 0 |
+| 0 | 1 | 0 | 1 | 0 | 1 | 1 |
+| 0 | 1 | 1 | 0 | 1 | 2 | 1 |
+| 1 | 0 | 0 | 1 | 0 | 1 | 1 |
+| 1 | 0 | 1 | 0 | 1 | 2 | 1 |
+| 1 | 1 | 0 | 1 | 0 | 2 | 0 |
+| 1 | 1 | 1 | 1 | 1 | 3 | 0 |
+
+Cout = (X xor Y) ? NOT Cin : X. The table is the one recomputed from the circuit by `reaxt/study/truth.py`, and it equals the paper's Table 1. Equation 3 as printed in the paper, Cout = NOT((X xor Y) Cin + (NOT X) Y), differs from Table 1 in rows 000, 001 and 010 and would give a total error distance of 8, so the cell follows Table 1. The Verilog model `verilog/reaxt_axa1_1.v` is generated from the recomputed table by `python -m reaxt.views`.
+
+## Pins
+
+| Pin | Direction | Notes |
+|---|---|---|
+| X | input | Drives the input inverter and the XOR's PMOS source |
+| Y | input | Gate of both XOR pass devices |
+| Cin | input | Source of the multiplexer's NMOS; it is also the adder's Sum, which the block wires from this net |
+| Cout | output | Output inverter |
+| VDD, VSS | supply | Metal1 rails, 0.44 um wide, shared by abutment |
+
+The cell has no Sum pin, because a schematic cannot short two ports without an element.
+
+## Circuit
+
+The paper's figure is missing from the text, so the circuit is reconstructed from the text and Table 1. These are the reconstruction choices.
+
+| Stage | Devices | Choice |
+|---|---|---|
+| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
+| XOR | `XNI`, `XPI` | I = X xor Y from two pass devices: an NMOS gated by Y passes XB, a PMOS gated by Y passes X |
+| Carry multiplexer | `XNM`, `XPM` | N = I ? Cin : XB: an NMOS gated by I passes Cin, a PMOS gated by I passes XB |
+| Output inverter | `XNO`, `XPO` | Cout = NOT N |
+
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. I is one threshold low when X = 0 and Y = 1, and one threshold high when X = 0 and Y = 0, so N can be a degraded level. The output inverter restores it, which is why Cout is full swing and AXA1 is the fastest of the four adders.
+
+## Layout
+
+The cell is 9 sites wide, 4.32 um by 3.78 um (16.33 um2). The gates stand in one poly column each, in the order X, Y, I, N from the left. The NMOS row holds three diffusion islands and the PMOS row four. I reaches its gate from both rows, with poly contacts on a track above the PMOS row and on a track between the rows. X reaches its gate through a poly contact above the PMOS row, moved Gat.b clear of the Y gate, and Y through a pad between the rows beside the XB strap. Pin shapes are at least 0.21 um wide (V1.a plus twice V1.c), so that a router can drop a Via1 on them.
+
+The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
+
+## Sign-off
+
+The figures below come from the run `signoff run signoff/reaxt.toml` on the layout drawn by `make cells`.
+
+| Check | Result |
+|---|---|
+| drc, abutment | no violation, alone between taps and beside kit cells in both flips |
+| lvs | 8 devices and 6 ports match the schematic `cells/reaxt_axa1_1/reaxt_axa1_1.spice` |
+| pex | 4.07 fF of wiring capacitance |
+| lef, original | pass |
+| logic | 96 steps agree with the Verilog model at tt and ss, at the 20 ns vector time |
+| liberty, arcs | open: the characteriser is not written yet |
+
+## Levels and settling
+
+The schematic walk (`make study`, ngspice-45) drives the cell from kit buffers through the 64 transitions of the cyclic de Bruijn sequence, with four `sg13g2_inv_1` on each output. Full tables are in `doc/study/walk/`.
+
+| Corner | Transitions not valid at 20 ns | Lowest high at 20 ns | Highest low at 20 ns |
+|---|---|---|---|
+| tt (1.2 V, 25 C) | none | 1.196 V | 0.012 V |
+| ss (1.08 V, 125 C) | none | 1.073 V | 0.013 V |
+| ss_cold (1.08 V, -40 C) | 010 to 011 and 111 to 011 | 1.042 V | 1.080 V |
+
+At cold ss Cout has not fallen 20 ns after the inputs move to 011, because N is then Cin passed by an NMOS whose gate I is itself a passed high. Every transition is valid after 1 us at all three corners. The single-time check with 20 ns per vector (`python -m reaxt.study.truth check`) also fails 011 to 011 at cold ss, because the vector before it was held only 20 ns.
+
+## Notes
+
+The delays of a Liberty file characterised with ideal ramps would be optimistic for a weak driver, because X and Cin load their drivers through pass devices. The study benches therefore drive the cell with kit buffers.
