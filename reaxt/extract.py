@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from reaxt import kit
+from reaxt.build import BUILD
 
-ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = Path(__file__).resolve().parent / "magic" / "extract.tcl"
 RC_FILE = "libs.tech/magic/ihp-sg13g2.magicrc"
 
@@ -66,8 +66,8 @@ def main(argv=None):
     parser.add_argument("--gds", type=Path)
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
-    gds = args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds"
-    out = args.out or ROOT / "build" / "magic" / f"{args.cell}.spice"
+    gds = args.gds or BUILD / "gds" / f"{args.cell}.gds"
+    out = args.out or BUILD / "magic" / f"{args.cell}.spice"
     try:
         print(f"extracting {args.cell} from {gds}")
         extract(gds, args.cell, out)

@@ -9,10 +9,11 @@ import shutil
 import subprocess
 import time
 
+from reaxt import kit
+
 REPOSITORY = pathlib.Path(__file__).resolve().parent.parent
 BUILD = REPOSITORY / "build"
-KIT = "ihp-sg13g2"
-KIT_SPICEINIT = pathlib.Path(KIT, "libs.tech", "ngspice", ".spiceinit")
+KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 DECK = "deck.sp"
 LOG = "ngspice.log"
@@ -39,19 +40,16 @@ class Run:
 
 
 def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set, so the ihp-sg13g2 models cannot be found")
-    spiceinit = pathlib.Path(root) / KIT_SPICEINIT
-    if not spiceinit.is_file():
-        raise SpiceError(f"PDK_ROOT={root} holds no {KIT} kit ({spiceinit} not found)")
-    return spiceinit
+    try:
+        return kit.path(KIT_SPICEINIT)
+    except kit.KitError as error:
+        raise SpiceError(str(error)) from None
 
 
 def environment():
     kit_spiceinit()
     variables = dict(os.environ)
-    variables["PDK"] = KIT
+    variables["PDK"] = kit.KIT
     variables["OMP_NUM_THREADS"] = "1"
     return variables
 

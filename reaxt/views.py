@@ -6,8 +6,9 @@ from pathlib import Path
 
 from reaxt.study import sequence, truth
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build" / "verilog"
+from reaxt.build import BUILD as BUILD_ROOT, ROOT
+
+BUILD = BUILD_ROOT / "verilog"
 
 
 class ViewError(Exception):
