@@ -1,5 +1,7 @@
 """Tests of the schematic walk"""
 
+import string
+
 import pytest
 
 from reaxt import spice
@@ -8,6 +10,9 @@ from reaxt.study import bench, levels, sequence, truth, walk
 REPOSITORY = spice.REPOSITORY
 AXA1 = REPOSITORY / "cells" / "reaxt_axa1_1" / "reaxt_axa1_1.spice"
 FA10 = REPOSITORY / "cells" / "reaxt_fa10_1" / "reaxt_fa10_1.spice"
+AXA2 = REPOSITORY / "cells" / "reaxt_axa2_1" / "reaxt_axa2_1.spice"
+LONE_STEP = REPOSITORY / "tests" / "cases" / "study" / "axa2_lone_step.sp"
+AXA2_TT = REPOSITORY / "doc" / "study" / "walk" / "reaxt_axa2_1_tt.md"
 
 
 def axa1_walk():
@@ -185,3 +190,31 @@ def test_garbled_log_fails(tmp_path, garble):
     log.write_text("\n".join(lines) + "\n", encoding="utf-8")
     with pytest.raises(spice.SpiceError, match="missing|no number"):
         bench.read_walk(plan, log, truth.expected("reaxt_axa1_1"))
+
+
+# Walk level against a second simulation
+
+def committed_row(path, before, after):
+    """Voltages of one transition in a committed walk table, keyed by heading."""
+    lines = [line for line in path.read_text(encoding="utf-8").splitlines() if line.startswith("| ")]
+    headings = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[1:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[:2] == [before, after]:
+            return {heading: float(cell) for heading, cell in zip(headings, cells) if heading.endswith("(V)")}
+    raise AssertionError(f"no row {before} > {after} in {path}")
+
+
+def test_walk_level_agrees_with_a_lone_step(tmp_path):
+    # The walk holds 101 and 010 for 1 us each before 010 to 110, as the lone deck does.
+    walked = committed_row(AXA2_TT, "010", "110")
+    deck = string.Template(LONE_STEP.read_text(encoding="utf-8")).substitute(netlist=AXA2)
+    run = spice.run(deck, "axa2_lone_step", tmp_path)
+    lone = spice.read_measures(run.log, ["sum_20ns", "sum_1us", "cout_20ns", "cout_1us"])
+    pairs = {
+        "Sum 20 ns (V)": lone["sum_20ns"], "Sum 1 us (V)": lone["sum_1us"],
+        "Cout 20 ns (V)": lone["cout_20ns"], "Cout 1 us (V)": lone["cout_1us"],
+    }
+    for heading, value in pairs.items():
+        print(f"AXA2 010 > 110 at tt, {heading}: walk {walked[heading]:.3f}, lone step {value:.3f}")
+        assert abs(value - walked[heading]) <= 0.02, heading

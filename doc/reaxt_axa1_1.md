@@ -40,7 +40,7 @@ The paper's figure is missing from the text, so the circuit is reconstructed fro
 | Carry multiplexer | `XNM`, `XPM` | N = I ? Cin : XB: an NMOS gated by I passes Cin, a PMOS gated by I passes XB |
 | Output inverter | `XNO`, `XPO` | Cout = NOT N |
 
-Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. I is one threshold low when X = 0 and Y = 1, and one threshold high when X = 0 and Y = 0, so N can be a degraded level. The output inverter restores it, which is why Cout is full swing and AXA1 is the fastest of the four adders.
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. I is one threshold low when X = 0 and Y = 1, and one threshold high when X = 0 and Y = 0, so N can be a degraded level. The output inverter restores it, so Cout is full swing. In the schematic walk (`make study`) every AXA1 transition is valid 20 ns after it at tt and ss, while each XNOR-based adder misses 4 to 10 of its 64 transitions there. No delay has been measured yet.
 
 ## Layout
 

@@ -129,4 +129,4 @@ The tests run in a few seconds of ngspice time:
 .venv/bin/python -m pytest tests/test_spice_env.py tests/test_study.py tests/test_walk.py
 ```
 
-They cover the runner's environment and failures, the de Bruijn sequence, the error distances and the transcribed Table 1, the valid-level classifier and the level pickers, the output parser, the truth-table check on the AXA1 schematic (tt and ss) and on a copy with X and Cin exchanged (`tests/cases/study/axa1_swapped_x_cin.spice`), and the pin energy. The full 12-walk run is `make study`, not a test.
+They cover the runner's environment and failures, the de Bruijn sequence, the error distances and the transcribed Table 1, the valid-level classifier and the level pickers, the output parser, the truth-table check on the AXA1 schematic (tt and ss) and on a copy with X and Cin exchanged (`tests/cases/study/axa1_swapped_x_cin.spice`), and the pin energy. One walk level is compared with a second simulation: a hand-written deck (`tests/cases/study/axa2_lone_step.sp`) takes AXA2 alone through 101, 010 and 110 at tt, and its Sum and Cout 20 ns and 1 us after 010 to 110 must lie within 20 mV of the committed walk table. In the run that added it they agreed within 1 mV (Cout 0.453 V against 0.454 V at 20 ns). The full 12-walk run is `make study`, not a test.
