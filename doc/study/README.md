@@ -123,7 +123,7 @@ V times I at the pin returns on the fall what it took on the rise, so it sums to
 
 ## Tests
 
-The tests run in a few seconds of ngspice time:
+The three test files below took 24 s on this machine in the run that added the lone-step comparison:
 
 ```
 .venv/bin/python -m pytest tests/test_spice_env.py tests/test_study.py tests/test_walk.py
