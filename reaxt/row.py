@@ -122,8 +122,19 @@ class Stack:
     def terminal(self, row, net, gap):
         found = [t for t in self.terminals if (t.row, t.net, t.gap) == (row, net, gap)]
         if len(found) != 1:
-            raise TraceError(f"{self.drawing.name}: no single {row} terminal {net} at gap {gap}")
+            held = sorted(t.net for t in self.terminals if (t.row, t.gap) == (row, gap))
+            there = f"it holds {' and '.join(held)} there" if held else "no island reaches that gap"
+            raise TraceError(f"{self.drawing.name}: the {row} row has no terminal {net} at gap {gap}; {there}")
         return found[0]
+
+    def x(self, row, net, gap):
+        """Centre of a terminal's contact column."""
+        return self.terminal(row, net, gap).x
+
+    def span(self, row, net, gap):
+        """Bottom and top of the Metal1 strap over a terminal's contacts."""
+        self.terminal(row, net, gap)
+        return self.straps[(row, net, gap)]
 
     def contacts_y(self, row):
         """Bottom edges of the contacts of one row's columns, packed from the Activ's bottom."""

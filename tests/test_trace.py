@@ -163,3 +163,12 @@ def test_metal_just_inside_its_margin_fails(table):
     row, drawing = _with_metal(table, margin - 5)
     with pytest.raises(TraceError, match="from a side"):
         row.check_sides(drawing)
+
+
+def test_exchanged_island_nets_name_the_missing_terminal(table):
+    module = build.description("reaxt_axa1_1")
+    module.NMOS = [["VSS", "X", "I", "Y", "XB"], *module.NMOS[1:]]
+    print("drawing reaxt_axa1_1 with XB and I exchanged in its first NMOS island")
+    with pytest.raises(TraceError) as error:
+        module.draw("reaxt_axa1_1", Source(table, module.PARAMETERS))
+    assert str(error.value) == "reaxt_axa1_1: the n row has no terminal XB at gap 1; it holds I there"

@@ -26,13 +26,13 @@ def draw(name, source):
     stack = Stack(drawing, GATES, {"n": (NMOS, names["nmos_bottom"], nmos_top),
                                    "p": (PMOS, pmos_bottom, pmos_top)}, param("l"))
     stack.draw()
-    n_strap_top = stack.straps[("n", "XB", 1)][1]
-    p_strap_bottom, p_strap_top = stack.straps[("p", "XB", 1)]
+    n_strap_top = stack.span("n", "XB", 1)[1]
+    p_strap_bottom, p_strap_top = stack.span("p", "XB", 1)
     lower = define("lower_track", n_strap_top + rule("M1.b"))
     upper = define("upper_track", lower + rule("Cnt.a") + rule("M1.b"))
     require(upper + rule("Cnt.a") + rule("M1.b") <= p_strap_bottom, drawing, "the upper track meets the PMOS straps")
     require(p_strap_top + rule("M1.b") <= top_track, drawing, "the top track meets the PMOS straps")
-    x = {(row, net, gap): stack.terminal(row, net, gap).x for row, net, gap in stack.straps}
+    x = stack.x
 
     # supplies
     for gap in (0, 3):
@@ -46,17 +46,17 @@ def draw(name, source):
     # XB over the upper track
     stack.strap("n", "XB", 1, up_to=p_strap_top)
     stack.strap("p", "XB", 2, down_to=upper)
-    drawing.rect(METAL, x[("n", "XB", 1)] - contact, upper, x[("p", "XB", 2)] + contact, upper + rule("Cnt.a"), "XB")
+    drawing.rect(METAL, x("n", "XB", 1) - contact, upper, x("p", "XB", 2) + contact, upper + rule("Cnt.a"), "XB")
 
     # X to its gate over the top track
     pin_x = stack.strap("p", "X", 1, width=names["pin_w"], up_to=top_track + rule("Cnt.a"))
     x_gate = define("x_gate_contact", least(
-        x[("p", "X", 1)], stack.left[1] - rule("Gat.b") - rule("Cnt.d") - contact))
+        x("p", "X", 1), stack.left[1] - rule("Gat.b") - rule("Cnt.d") - contact))
     stack.gate_contact(0, x_gate, top_track, "X")
     drawing.label("X", pin_x)
 
     # Y on a lower-track pad beside XB
-    y_gate = define("y_gate_contact", x[("n", "XB", 1)] + contact + rule("M1.b") + endcap + contact)
+    y_gate = define("y_gate_contact", x("n", "XB", 1) + contact + rule("M1.b") + endcap + contact)
     stack.gate_contact(1, y_gate, lower, "Y")
     pin_y = drawing.rect(METAL, y_gate - contact - endcap, rail + rule("M1.b"), y_gate + contact + endcap,
                          lower + rule("Cnt.a"), "Y")
@@ -64,12 +64,12 @@ def draw(name, source):
 
     # I from both rows to its gate
     stack.strap("n", "I", 2, up_to=lower + rule("Cnt.a"))
-    i_low = define("i_low_contact", x[("n", "Cin", 2)])
+    i_low = define("i_low_contact", x("n", "Cin", 2))
     stack.gate_contact(2, i_low, lower, "I")
-    drawing.rect(METAL, x[("n", "I", 2)] - contact, lower, i_low, lower + rule("Cnt.a"), "I")
+    drawing.rect(METAL, x("n", "I", 2) - contact, lower, i_low, lower + rule("Cnt.a"), "I")
     stack.strap("p", "I", 2, up_to=top_track + rule("Cnt.a"))
     i_high = define("i_high_contact", largest(
-        x[("p", "I", 2)], stack.right[1] + rule("Gat.b") + rule("Cnt.d") + contact))
+        x("p", "I", 2), stack.right[1] + rule("Gat.b") + rule("Cnt.d") + contact))
     stack.gate_contact(2, i_high, top_track, "I")
 
     # Cin
@@ -77,9 +77,9 @@ def draw(name, source):
 
     # N to the output inverter over the upper track
     stack.strap("n", "N", 3, up_to=p_strap_top)
-    n_gate = define("n_gate_contact", x[("n", "VSS", 3)])
+    n_gate = define("n_gate_contact", x("n", "VSS", 3))
     stack.gate_contact(3, n_gate, upper, "N")
-    drawing.rect(METAL, x[("n", "N", 3)] - contact, upper, n_gate, upper + rule("Cnt.a"), "N")
+    drawing.rect(METAL, x("n", "N", 3) - contact, upper, n_gate, upper + rule("Cnt.a"), "N")
 
     # pins
     drawing.pin("X", "INPUT")
@@ -87,6 +87,6 @@ def draw(name, source):
     drawing.pin("Cin", "INPUT")
     drawing.pin("Cout", "OUTPUT")
 
-    right = x[("n", "Cout", 4)] + stack.edge + names["activ_side"]
+    right = x("n", "Cout", 4) + stack.edge + names["activ_side"]
     require(right <= drawing.width, drawing, f"the devices need {right.nm} nm of {drawing.width.nm}")
     return drawing
