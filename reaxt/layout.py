@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from reaxt import kit
+from reaxt import antenna, kit
 from reaxt.trace import TraceError, Value
 
 SIDES = ("left", "bottom", "right", "top")
@@ -123,11 +123,20 @@ class Drawing:
         out.write(f"MACRO {self.name}\n  CLASS {kind} ;\n  ORIGIN 0 0 ;\n  FOREIGN {self.name} 0 0 ;\n")
         out.write(f"  SIZE {_um(width)} BY {_um(height)} ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n")
         metal = [rect for rect in self.rects if rect.layer == "Metal1.drawing"]
+        areas = antenna.pin_areas(self)
         for name, pin in self.pins.items():
             shapes = [rect for rect in metal if rect.net == name]
             if not shapes:
                 raise TraceError(f"{self.name}: pin {name} has no Metal1")
             out.write(f"  PIN {name}\n    DIRECTION {pin.direction} ;\n    USE {pin.use} ;\n")
+
+            # Write both kinds of area, because a pass device puts diffusion on an input and gates on an output.
+            reached = areas.get(name, antenna.Areas())
+            if reached.gate:
+                out.write(f"    ANTENNAMODEL OXIDE1 ;\n    ANTENNAGATEAREA {antenna.um2(reached.gate)} LAYER Metal1 ;\n")
+            if reached.diffusion:
+                out.write(f"    ANTENNADIFFAREA {antenna.um2(reached.diffusion)} LAYER Metal1 ;\n")
+
             if pin.use in ("POWER", "GROUND"):
                 out.write("    SHAPE ABUTMENT ;\n")
             out.write("    PORT\n      LAYER Metal1 ;\n")
