@@ -28,6 +28,11 @@ $(VENV)/.installed: pyproject.toml
 rules: setup
 	$(PY) -m reaxt.rules --pdf $(PDK_ROOT)/ihp-sg13g2/libs.doc/doc/SG13G2_os_layout_rules.pdf --out rules/sg13g2_layout_rules.csv
 
+# second reading of the rule table from the kit's KLayout DRC deck
+.PHONY: deck-rules
+deck-rules: $(VENV)/.installed
+	$(PY) -m reaxt.deck_rules --out rules/deck_comparison.md
+
 # GDS, LEF and trace of every cell
 cells: setup
 	$(PY) -m reaxt.build
