@@ -86,6 +86,15 @@ class Table:
         nanometres = self._length(name, scope) * 1000
         return int(nanometres.to_integral_value(rounding=decimal.ROUND_HALF_EVEN))
 
+    def area_nm2(self, name, scope=""):
+        row = self.row(name, scope)
+        if not row.value:
+            raise MissingValue(f"rule {describe(name, scope)} states no value")
+        if row.unit != "um2":
+            raise RuleError(f"rule {describe(name, scope)} is in {row.unit or 'no unit'}, not um2")
+        square = decimal.Decimal(row.value) * 1000000
+        return int(square.to_integral_value(rounding=decimal.ROUND_CEILING))
+
     def _length(self, name, scope):
         row = self.row(name, scope)
         if not row.value:

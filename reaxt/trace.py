@@ -103,6 +103,12 @@ class Source:
         nm = -(-value.nm // (2 * grid)) * grid
         return Value(nm, f"half({value.expr})", True)
 
+    def length_for_area(self, name, across):
+        """Least length on the grid that gives a shape of width across the area of rule name."""
+        grid, area = self.kit["GRID"], self.table.area_nm2(name)
+        nm = -(-area // across.nm)
+        return Value(-(-nm // grid) * grid, f"snap_up({name} / {across._wrapped()})", True)
+
     def snap_up(self, value):
         grid = self.kit["GRID"]
         return Value(-(-value.nm // grid) * grid, f"snap_up({value.expr})", True)

@@ -172,3 +172,20 @@ def test_exchanged_island_nets_name_the_missing_terminal(table):
     with pytest.raises(TraceError) as error:
         module.draw("reaxt_axa1_1", Source(table, module.PARAMETERS))
     assert str(error.value) == "reaxt_axa1_1: the n row has no terminal XB at gap 1; it holds I there"
+
+
+def test_length_for_area_is_the_least_on_the_grid(table):
+    source = Source(table, {})
+    length = source.length_for_area("M1.d", source.rule("Cnt.a"))
+    print(f"Metal1 length for M1.d across Cnt.a: {length}")
+    assert length.nm == 565
+    assert length.nm * 160 >= 90000 > (length.nm - 5) * 160
+    assert trace.names_in(length.expr) == ["M1.d", "Cnt.a"]
+
+
+def test_length_for_area_refuses_a_length_rule(table):
+    source = Source(table, {})
+    with pytest.raises(rules.RuleError, match="M1.b is in um, not um2"):
+        source.length_for_area("M1.b", source.rule("Cnt.a"))
+    with pytest.raises(rules.UnknownRule):
+        source.length_for_area("M1.zz", source.rule("Cnt.a"))

@@ -25,7 +25,7 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("name", views.drawn_logic_cells())
+@pytest.mark.parametrize("name", [name for name in views.drawn_logic_cells() if name in truth.CELLS])
 def test_model_follows_the_truth_table(name, tmp_path):
     assert shutil.which("iverilog"), "iverilog is missing"
     pins = views.outputs(name)
@@ -51,3 +51,24 @@ def test_committed_models_equal_rebuilt():
 def test_unknown_cell_fails():
     with pytest.raises(views.ViewError):
         views.verilog("nocell")
+
+
+def test_restoring_inverter_model_inverts(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is missing"
+    (tmp_path / "model.v").write_text(views.verilog("reaxt_rinv_1"))
+    (tmp_path / "bench.v").write_text("""`timescale 1ns/1ps
+module bench;
+  reg A;
+  wire Y;
+  reaxt_rinv_1 dut (.A(A), .Y(Y));
+  initial begin
+    A = 0; #1 $display("ROW %b %b", A, Y);
+    A = 1; #1 $display("ROW %b %b", A, Y);
+    $finish;
+  end
+endmodule
+""")
+    print("simulating the reaxt_rinv_1 model at A = 0 and 1")
+    subprocess.run(["iverilog", "-o", "bench.vvp", "bench.v", "model.v"], cwd=tmp_path, check=True)
+    printed = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True, check=True).stdout
+    assert [line.split()[1:] for line in printed.splitlines() if line.startswith("ROW")] == [["0", "1"], ["1", "0"]]
