@@ -69,9 +69,10 @@ class Terminal:
 class Stack:
     """NMOS and PMOS islands that share one poly column per gate."""
 
-    def __init__(self, drawing, gates, rows, length):
+    def __init__(self, drawing, gates, rows, length, least_gaps=None):
         self.drawing, self.source = drawing, drawing.source
         self.gates, self.rows, self.length = gates, rows, length
+        self.least_gaps = dict(least_gaps or {})
         self.terminals = []
         for row, (islands, _, _) in rows.items():
             found = [island[1::2] for island in islands]
@@ -100,6 +101,8 @@ class Stack:
         for k, gate in enumerate(self.gates):
             if k:
                 gap = broken if any(k in found for found in breaks.values()) else shared
+                if k in self.least_gaps:
+                    gap = largest(gap, self.least_gaps[k])
                 left = self.right[-1] + gap
             self.left.append(self.source.define(f"g{k}_{gate}_left", left))
             self.right.append(self.left[-1] + self.length)
@@ -138,12 +141,11 @@ class Stack:
 
     def contacts_y(self, row):
         """Bottom edges of the contacts of one row's columns, packed from the Activ's bottom."""
-        source, rule = self.source, self.source.rule
         _, bottom, top = self.rows[row]
-        found, y = [], bottom + rule("Cnt.c")
-        while (y + rule("Cnt.a") + rule("Cnt.c")).nm <= top.nm:
-            found.append(source.define(f"{row}_cont{len(found)}", y))
-            y = found[-1] + self.drawing.names["cnt_pitch"]
+        found = []
+        for low in contact_lows(self.source, bottom, top, self.drawing.names["cnt_pitch"]):
+            found.append(self.source.define(f"{row}_cont{len(found)}", found[-1] + self.drawing.names["cnt_pitch"]
+                                            if found else low))
         if not found:
             raise TraceError(f"{self.drawing.name}: the {row} row holds no contact")
         return found
@@ -183,16 +185,48 @@ class Stack:
         half = self.source.half(width) if width is not None else self.source.half(self.source.rule("Cnt.a"))
         return self.drawing.rect(METAL, t.x - half, bottom, t.x + half, top, net)
 
-    def gate_contact(self, k, x, low, net):
-        """A poly pad and contact centred on x with its bottom at low, joined to gate column k, and Metal1 over it."""
+    def gate_contact(self, k, x, low, net, caps="sides"):
+        """A poly pad and contact centred on x with its bottom at low, joined to gate column k, and Metal1 over it.
+
+        The Metal1 end caps lie at the sides, or above and below with caps="ends" where a strap runs close beside."""
         rule, half = self.source.rule, self.source.half
         drawing, half_contact = self.drawing, half(rule("Cnt.a"))
         drawing.rect("Cont.drawing", x - half_contact, low, x + half_contact, low + rule("Cnt.a"))
         pad_left, pad_right = x - half_contact - rule("Cnt.d"), x + half_contact + rule("Cnt.d")
         pad_bottom, pad_top = low - rule("Cnt.d"), low + rule("Cnt.a") + rule("Cnt.d")
         drawing.rect("GatPoly.drawing", least(pad_left, self.left[k]), pad_bottom, largest(pad_right, self.right[k]), pad_top, net)
-        return drawing.rect(METAL, x - half_contact - rule("M1.c1"), low, x + half_contact + rule("M1.c1"),
-                            low + rule("Cnt.a"), net)
+        return contact_metal(drawing, x, low, net, caps)
+
+
+def contact_lows(source, bottom, top, pitch):
+    """Bottom edges of the contacts that fit between an Activ's bottom and top, packed from the bottom."""
+    rule = source.rule
+    found, y = [], bottom + rule("Cnt.c")
+    while (y + rule("Cnt.a") + rule("Cnt.c")).nm <= top.nm:
+        found.append(y)
+        y = y + pitch
+    return found
+
+
+def contact_metal(drawing, x, low, net, caps="sides"):
+    """Metal1 over a contact centred on x with its bottom at low, its end caps at the sides or the ends."""
+    rule, half = drawing.source.rule, drawing.source.half
+    contact = half(rule("Cnt.a"))
+    if caps == "sides":
+        return drawing.rect(METAL, x - contact - rule("M1.c1"), low, x + contact + rule("M1.c1"), low + rule("Cnt.a"), net)
+    if caps == "ends":
+        return drawing.rect(METAL, x - contact, low - rule("M1.c1"), x + contact, low + rule("Cnt.a") + rule("M1.c1"), net)
+    raise TraceError(f"{drawing.name}: unknown end caps {caps!r}")
+
+
+def poly_contact(drawing, x, low, net, caps="sides"):
+    """A contact on its own poly pad centred on x with its bottom at low, and Metal1 over it."""
+    rule, half = drawing.source.rule, drawing.source.half
+    contact = half(rule("Cnt.a"))
+    drawing.rect("Cont.drawing", x - contact, low, x + contact, low + rule("Cnt.a"))
+    drawing.rect("GatPoly.drawing", x - contact - rule("Cnt.d"), low - rule("Cnt.d"), x + contact + rule("Cnt.d"),
+                 low + rule("Cnt.a") + rule("Cnt.d"), net)
+    return contact_metal(drawing, x, low, net, caps)
 
 
 def side_margins(source):

@@ -1,7 +1,7 @@
 """reaxt_axa2_1 layout."""
 
 from reaxt.row import METAL, Stack, require, template
-from reaxt.trace import largest, least
+from reaxt.trace import largest
 
 PARAMETERS = {"sites": 7, "wn": 640, "wp": 1000, "l": 130}
 
@@ -11,18 +11,6 @@ GATES = ["X", "Y", "Sum"]
 # between the X column and that source, where neither Metal1 nor poly can lead Sum out.
 NMOS = [["VSS", "X", "XB"], ["X", "Y", "Sum"], ["X", "Sum", "Cout"]]
 PMOS = [["VDD", "X", "XB", "Y", "Sum"], ["Cin", "Sum", "Cout"]]
-
-
-def narrow_gate_contact(stack, k, x, low, net):
-    """A gate contact whose Metal1 is no wider than the contact, with its endcaps above and below."""
-    source, drawing = stack.source, stack.drawing
-    rule, half = source.rule, source.half
-    contact = half(rule("Cnt.a"))
-    drawing.rect("Cont.drawing", x - contact, low, x + contact, low + rule("Cnt.a"))
-    pad_left, pad_right = x - contact - rule("Cnt.d"), x + contact + rule("Cnt.d")
-    pad_bottom, pad_top = low - rule("Cnt.d"), low + rule("Cnt.a") + rule("Cnt.d")
-    drawing.rect("GatPoly.drawing", least(pad_left, stack.left[k]), pad_bottom, largest(pad_right, stack.right[k]), pad_top, net)
-    return drawing.rect(METAL, x - contact, low - rule("M1.c1"), x + contact, low + rule("Cnt.a") + rule("M1.c1"), net)
 
 
 def draw(name, source):
@@ -66,7 +54,7 @@ def draw(name, source):
 
     # Reach the X column under the XB strap, with the contact's Metal1 against the X strap.
     x_gate = define("x_gate_contact", x("n", "X", 1) - rule("Cnt.a"))
-    narrow_gate_contact(stack, 0, x_gate, lower, "X")
+    stack.gate_contact(0, x_gate, lower, "X", caps="ends")
     require(x_gate + contact + rule("Cnt.d") + rule("Gat.b") <= stack.left[1], drawing,
             "the X gate pad meets the Y column")
     require(x_gate - contact >= x("n", "XB", 1) + contact + rule("M1.b"), drawing,
@@ -75,7 +63,7 @@ def draw(name, source):
     # Sum from the NMOS to its column on the lower track
     stack.strap("n", "Sum", 2, up_to=lower + rule("Cnt.a"))
     sum_low = define("sum_low_contact", x("n", "Sum", 2) + rule("Cnt.a"))
-    narrow_gate_contact(stack, 2, sum_low, lower, "Sum")
+    stack.gate_contact(2, sum_low, lower, "Sum", caps="ends")
     require(sum_low - contact - rule("Cnt.d") - rule("Gat.b") >= stack.right[1], drawing,
             "the lower Sum gate pad meets the Y column")
     require(sum_low + contact + rule("M1.b") <= x("n", "X", 2) - contact, drawing,
