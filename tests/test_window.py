@@ -114,3 +114,36 @@ def test_a_low_just_over_the_trip_point_reads_wrong(tmp_path):
     found = _margins(tmp_path, 0.70, 0.70, 0.61)
     assert found["low_margin_millivolts"] == pytest.approx(-10, abs=2)
     assert found["read_ok"] == 0
+
+
+def _inverter(tmp_path, name, text):
+    schematic = spice.REPOSITORY / "cells" / window.INVERTER / f"{window.INVERTER}.spice"
+    run = spice.run(window.header("inverter", bench.CORNERS["tt"], [schematic]) + text, name, tmp_path)
+    return run.log
+
+
+def test_trip_point_agrees_with_the_series_source_method(tmp_path):
+    print("trip point of the inverter by an input sweep and by the window bench's series source")
+    swept = spice.read_measures(_inverter(tmp_path, "swept", window.body(window.inverter_deck(0.66, 0.54))),
+                                ["trip_rinv"])["trip_rinv"]
+    shifted = spice.read_measures(_inverter(tmp_path, "shifted", "\n".join([
+        "VDD vdd 0 {vdd}", "VHALF half 0 {vdd/2}", "VA a 0 0.3", "VS a ar 0",
+        f"XR ar y vdd 0 {window.INVERTER}", ".control", "stop after 10000",
+        f"dc VS {-window.SHIFT:g} {window.SHIFT:g} {window.SHIFT_STEP:g}",
+        "meas dc trip find v(ar) when v(y)=v(half)", ".endc", ".end", ""])), ["trip"])["trip"]
+    print(f"swept {swept:.4f} V, shifted {shifted:.4f} V")
+    assert 0.5 < swept < 0.65
+    assert shifted == pytest.approx(swept, abs=0.002)
+
+
+def test_static_current_agrees_with_an_operating_point(tmp_path):
+    print("supply current of the inverter at 0.66 V from the sweep and from an operating point")
+    swept = spice.read_measures(_inverter(tmp_path, "swept", window.body(window.inverter_deck(0.66, 0.54))),
+                                ["high_current_rinv"])["high_current_rinv"]
+    log = _inverter(tmp_path, "point", "\n".join([
+        "VDD vdd 0 {vdd}", "VA a 0 0.66", f"XR a y vdd 0 {window.INVERTER}", ".control", "stop after 100",
+        "op", "let supply_current = -i(VDD)", "print supply_current", ".endc", ".end", ""]))
+    value = spice.read_measures(log, ["supply_current"])["supply_current"]
+    print(f"sweep {-swept * 1e6:.3f} uA, operating point {value * 1e6:.3f} uA")
+    assert value > 0.2e-6
+    assert -swept == pytest.approx(value, rel=0.01)

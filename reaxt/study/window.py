@@ -17,7 +17,7 @@ STEP = 1e-9
 SHIFT = 1.2
 SHIFT_STEP = 0.002
 LOADS = 4
-SAMPLES = 20
+SAMPLES = 10
 INVERTER = "reaxt_rinv_1"
 SAMPLED_CORNERS = ("tt", "ss")
 NOMINAL_CORNERS = ("tt", "ss", "ss_cold")
@@ -172,24 +172,25 @@ def deck(cell):
 
 
 def inverter_deck(high, low):
-    """The restoring inverter alone: its trip point, and its supply current with a weak high and a weak low."""
-    return "\n".join([
+    """The restoring inverter and the kit's sg13g2_inv_1 side by side: trip points, and supply currents with a weak high and a weak low."""
+    lines = [
         f"* REAXT {INVERTER} at its input levels",
-        "VDD vdd 0 {vdd}",
         "VDDL vddl 0 {vdd}",
         "VHALF half 0 {vdd/2}",
         "VA a 0 0",
-        f"XR a y vdd 0 {INVERTER}",
-        *[f"XL{k} l{k} y vddl 0 sg13g2_inv_1" for k in range(1, LOADS + 1)],
-        ".control",
-        "stop after 10000",
-        f"dc VA 0 {SHIFT:g} 0.001",
-        "meas dc trip find v(a) when v(y)=v(half)",
-        f"meas dc high_current find i(VDD) at={high:.6g}",
-        f"meas dc low_current find i(VDD) at={low:.6g}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ]
+    # The kit's inverter lists its output first.
+    for name, pins in (("rinv", f"a yrinv vddrinv 0 {INVERTER}"), ("kit", "ykit a vddkit 0 sg13g2_inv_1")):
+        lines += [f"VDD{name.upper()} vdd{name} 0 {{vdd}}", f"X{name.upper()} {pins}"]
+        lines += [f"XL{name.upper()}{k} l{name}{k} y{name} vddl 0 sg13g2_inv_1" for k in range(1, LOADS + 1)]
+    lines += [".control", "stop after 10000", f"dc VA 0 {SHIFT:g} 0.001"]
+    for name in ("rinv", "kit"):
+        lines += [
+            f"meas dc trip_{name} find v(a) when v(y{name})=v(half)",
+            f"meas dc high_current_{name} find i(VDD{name.upper()}) at={high:.6g}",
+            f"meas dc low_current_{name} find i(VDD{name.upper()}) at={low:.6g}",
+        ]
+    return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
 def header(title, corner, netlists, seed=None):
@@ -294,7 +295,8 @@ def run_inverter(levels, workers, root=RESULTS):
     runs = spice.run_pool(work, workers)
     found = {}
     for corner_name, run in zip(NOMINAL_CORNERS, runs):
-        values = spice.read_measures(run.log, ["trip", "high_current", "low_current"])
+        values = spice.read_measures(run.log, [f"{figure}_{name}" for name in ("rinv", "kit")
+                                               for figure in ("trip", "high_current", "low_current")])
         found[corner_name] = values
     return found, sum(run.seconds for run in runs)
 
@@ -330,20 +332,24 @@ def document(results, inverter, weak, cells, samples, command, version, seconds)
         f"All runs took {seconds:.0f} core-seconds.")
 
     # inverter
-    rows = []
+    rows, levels = [], []
     for corner_name in NOMINAL_CORNERS:
         (high, high_label), (low, low_label) = weak[corner_name]
+        levels.append([corner_name, report.volts(high), high_label, report.volts(low), low_label])
         values = inverter[corner_name]
-        rows.append([corner_name, report.volts(values["trip"]), report.volts(high), high_label,
-                     f"{-values['high_current'] * 1e6:.2f}", report.volts(low), low_label,
-                     f"{-values['low_current'] * 1e6:.2f}"])
+        for name, cell in (("rinv", INVERTER), ("kit", "sg13g2_inv_1")):
+            rows.append([corner_name, cell, report.volts(values[f"trip_{name}"]),
+                         f"{-values[f'high_current_{name}'] * 1e6:.2f}", f"{-values[f'low_current_{name}'] * 1e6:.2f}"])
     blocks.append("## Restoring inverter, nominal")
     blocks.append(
+        "The weakest passed high and low are taken over the nominal runs of every cell below at each corner.")
+    blocks.append(report.table(["Corner", "Weakest high (V)", "Where", "Weakest low (V)", "Where"], levels))
+    blocks.append(
         "The trip point is the input at which the output crosses half the supply. The static current is drawn from "
-        "the inverter's own supply with the weakest passed high and the weakest passed low of the nominal runs at its "
-        "input.")
-    blocks.append(report.table(["Corner", "Trip point (V)", "Weakest high (V)", "Where", "Current (uA)",
-                                "Weakest low (V)", "Where", "Current (uA)"], rows))
+        f"the inverter's own supply with the weakest high or the weakest low at its input. The kit's `sg13g2_inv_1` "
+        f"stands beside {INVERTER} on the same input, for comparison.")
+    blocks.append(report.table(["Corner", "Inverter", "Trip point (V)", "Current at weakest high (uA)",
+                                "Current at weakest low (uA)"], rows))
 
     # margins
     rows = []

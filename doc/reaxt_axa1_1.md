@@ -19,13 +19,15 @@ Cout = (X xor Y) ? NOT Cin : X. The table is the one recomputed from the circuit
 
 ## Pins
 
-| Pin | Direction | Notes |
-|---|---|---|
-| X | input | Drives the input inverter and the XOR's PMOS source |
-| Y | input | Gate of both XOR pass devices |
-| Cin | input | Source of the multiplexer's NMOS; it is also the adder's Sum, which the block wires from this net |
-| Cout | output | Output inverter |
-| VDD, VSS | supply | Metal1 rails, 0.44 um wide, shared by abutment |
+| Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
+|---|---|---|---|---|
+| X | input | 0.2132 | 0.34 | Drives the input inverter and the XOR's PMOS source |
+| Y | input | 0.2132 | | Gate of both XOR pass devices |
+| Cin | input | | 0.2176 | Source of the multiplexer's NMOS; it is also the adder's Sum, which the block wires from this net |
+| Cout | output | | 0.5576 | Output inverter |
+| VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
+
+The areas are the drawn gate and diffusion areas that each pin reaches, as the LEF gives them in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`. Cin reaches no gate, so its LEF pin carries a diffusion area only.
 
 The cell has no Sum pin, because a schematic cannot short two ports without an element.
 
@@ -58,7 +60,7 @@ The figures below come from the run `signoff run signoff/reaxt.toml` on the layo
 | lvs | 8 devices and 6 ports match the schematic `cells/reaxt_axa1_1/reaxt_axa1_1.spice` |
 | pex | 4.07 fF of wiring capacitance |
 | lef, original | pass |
-| logic | 96 steps agree with the Verilog model at tt and ss, at the 20 ns vector time |
+| logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, read at the 20 ns vector time with four `sg13g2_inv_1` on Cout |
 | liberty, arcs | open: the characteriser is not written yet |
 
 ## Levels and settling
