@@ -18,13 +18,13 @@ Findings of the design review
    * - 1
      - The carry multiplexer of fa10, AXA2 and AXA3 is selected by the XNOR output I, which is a passed high at X = Y = 1, so after 010 to 110 Cout loses a second threshold. A DC truth table still shows a valid 1.
      - blocks the release
-     - The schematic walk of all 64 transitions at tt, ss and cold ss ran before any of these layouts. It confirms the case (Cout 0.48 V at 20 ns at tt for fa10, 0.45 V after 1 us at cold ss) and finds a second one: a low passed by two PMOS devices into row 100 (0.59 to 0.73 V at 20 ns, never valid at cold ss). Truth tables come from timed walks only. The faithful cells are kept as measured and the restored variants follow.
-     - ``make study`` (``doc/study/walk_summary.md``), ``tests/test_walk.py``, ``tests/test_study.py``; open as ``plan:cell:reaxt_fa10_1``, ``plan:cell:reaxt_axa2_1``, ``plan:cell:reaxt_axa3_1``, ``plan:cell:restored_variants``
+     - The schematic walk of all 64 transitions at tt, ss and cold ss ran before any of these layouts. It confirms the case (Cout 0.48 V at 20 ns at tt for fa10, 0.45 V after 1 us at cold ss) and finds a second one: a low passed by two PMOS devices into row 100 (0.59 to 0.73 V at 20 ns, never valid at cold ss). Truth tables come from timed walks only. The faithful cells are drawn as they are, read at 1 us through ``reaxt_rinv_1``, and the restored variants follow.
+     - ``make study`` (``doc/study/walk_summary.md``, ``doc/study/walk_extracted.md``), ``tests/test_walk.py``, ``tests/test_study.py``, ``signoff run`` (logic at 1 us); open as ``plan:cell:restored_variants``
    * - 2
      - A keeper in the restoring inverter holds a PMOS-passed low above the trip point at cold ss, and a carry ring with keepers never starts.
      - wrong result
-     - No keeper on a net driven through a PMOS, and the trip point is placed from the walk's levels. The walk shows that no trip point separates the XNOR adders' levels at 20 ns at any corner, so the restored variants come first.
-     - open as ``plan:cell:reaxt_rinv_1`` and ``plan:study:ring_oscillators``
+     - ``reaxt_rinv_1`` has no keeper. Its trip point is placed from the joint mismatch run of finding 11 (0.580 V at tt and 0.529 V at ss), and no trip point separates the XNOR adders' levels at 20 ns at any corner or at cold ss, so the restored variants follow.
+     - ``python -m reaxt.study.window`` (``doc/study/window.md``, trip point and static current at three corners); the ring start-up at cold ss is open as ``plan:study:ring_oscillators``
    * - 3
      - The kit's ``.spiceinit`` loads models from ``$PDK_ROOT/$PDK``, and this machine sets ``PDK=sky130A``, so ngspice cannot find the SG13G2 models.
      - blocks the release
@@ -58,13 +58,28 @@ Findings of the design review
    * - 9
      - A passed high creeps for microseconds, so swing, leakage and energy depend on when they are read.
      - blocks the release
-     - The library states one vector time, 20 ns (``step_ns = 20``), at which signoff's logic check reads AXA1 at tt and ss. The supply bench takes leakage at the DC operating point.
+     - The library states its vector times, 20 ns for the full-swing cells (``step_ns = 20``) and 1 us for the reduced-swing cells (``step_ns = 1000``), at which signoff's logic check reads them at tt and ss. The supply bench takes leakage at the DC operating point.
      - ``signoff run`` (logic, spec); the characteriser is open as ``reaxt:liberty`` and ``reaxt:arcs``
    * - 10
      - Characterising four adders at two corners takes about 11 minutes on 2 cores.
      - degrades
-     - The characteriser will report its core-seconds and size its grids to the budget. The schematic walk reports its own (about 500 core-seconds for 12 walks).
+     - The characteriser will report its core-seconds and size its grids to the budget. The schematic walk, the extracted walk and the window run report their own.
      - open as ``reaxt:liberty``
+   * - 11
+     - The window ignores the adder's own mismatch. An inverter that fits AXA2's nominal window still misreads 0.9 % of pairs of independent samples at tt, because AXA2's high after 010 to 110 has a sigma of 38 mV.
+     - wrong result
+     - The window comes from one joint run of each XNOR adder with ``reaxt_rinv_1``: 10 samples at tt and ss with seeds 1 to 10, only the transitions that set each side, the trip point taken on the same sample's inverter. A ``[[spec]]`` row holds each side to three joint sigmas. AXA2 keeps 37.0 mV (high) and 28.7 mV (low) at tt, AXA3 48.5 and 67.6 mV. Every sample reads right at tt and ss. The sigma of AXA2's high in this bench is 15.8 mV, not 38 mV, on the extracted netlist with the restoring inverter as its load.
+     - ``signoff run`` (spec rows ``*_high_margin`` and ``*_low_margin``), ``python -m reaxt.study.window`` (``doc/study/window.md``), ``tests/test_window.py`` (margins on stand-in cells just past the trip point, in both orders)
+   * - 12
+     - Signoff's logic bench applies single-input steps from ideal sources into 2 fF, never 111 to 100, so stated levels pass with 100 mV of slack.
+     - degrades
+     - Each XNOR adder's entry sets ``vectors`` to the cyclic 64-vector sequence and ``fixture`` to ``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on every output, and its ``levels`` are read from that bench's waveforms at tt and ss, rounded outward to 10 mV. AXA1 takes the same vectors with four ``sg13g2_inv_1`` on Cout at 20 ns.
+     - ``signoff run`` (logic), ``python -m reaxt.study.logic_levels``, ``tests/test_logic_levels.py``
+   * - 13
+     - Cold ss cannot be a sign-off corner of a configuration that lists the faithful cells, because no pair of levels separates their outputs there even at 1 us.
+     - blocks the release
+     - Cold ss stays a study corner. Each XNOR adder's datasheet states its operating range, tt and ss at 1 us. The extracted walk runs cold ss beside tt and ss.
+     - ``doc/study/walk_extracted.md``; open as ``plan:corner:ss_cold``
 
 Cases of the second review
 --------------------------

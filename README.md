@@ -4,12 +4,17 @@ REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Ev
 
 ## Cells
 
-| Cell | Function | Devices | Area | State |
+| Cell | Function | Devices | Size | Read at |
 |---|---|---|---|---|
-| `reaxt_axa1_1` | Approximate XOR-based adder AXA1, Cout only (its Sum is the Cin net) | 8 | 4.32 x 3.78 um | drawn and signed off as listed below |
-| `reaxt_tap_1` | NWell and substrate ties for the tapless cells | 0 | 0.48 x 3.78 um | drawn |
-| `reaxt_fill_1`, `_2`, `_4`, `_8` | Rails, wells and implant only | 0 | 1, 2, 4 and 8 sites | drawn |
-| `reaxt_fa10_1`, `reaxt_axa2_1`, `reaxt_axa3_1` | Accurate 10-transistor adder, AXA2 and AXA3 | 10, 6, 8 | | schematics only |
+| `reaxt_fa10_1` | Accurate 10-transistor full adder | 10 | see its datasheet | 1 us, through `reaxt_rinv_1` |
+| `reaxt_axa1_1` | Approximate XOR-based adder AXA1, Cout only (its Sum is the Cin net) | 8 | 9 sites, 16.33 um2 | 20 ns |
+| `reaxt_axa2_1` | Approximate XNOR-based adder AXA2 | 6 | 7 sites, 12.70 um2 | 1 us, through `reaxt_rinv_1` |
+| `reaxt_axa3_1` | Approximate XNOR-based adder AXA3 | 8 | 10 sites, 18.14 um2 | 1 us, through `reaxt_rinv_1` |
+| `reaxt_rinv_1` | Restoring inverter for the reduced-swing outputs | 4 | 7 sites, 12.70 um2 | 20 ns |
+| `reaxt_tap_1` | NWell and substrate ties for the tapless cells | 0 | 1 site | |
+| `reaxt_fill_1`, `_2`, `_4`, `_8` | Rails, wells and implant only | 0 | 1, 2, 4 and 8 sites | |
+
+Every cell listed is drawn and passes signoff's drc, abutment, lvs, pex, lef, original and logic checks at tt and ss. The XNOR-based adders pass their levels through pass devices, so their outputs do not reach the rails. They are read 1 us after each input change through `reaxt_rinv_1`, whose trip point lies between their weakest passed levels, and they have no operating point at cold ss. A row is 3.78 um high, and a site 0.48 um wide.
 
 The adders take the paper's pin names X, Y and Cin. AXA1 has no Sum pin, because a schematic cannot short two ports without an element, so its Sum is wired to the Cin net in the block. The datasheet of each cell is in `doc/`, and the study of the adders' truth tables, error distances and settling at three corners is in `doc/study/`.
 
@@ -46,7 +51,8 @@ Other targets are available while you work:
 | `make update-views` | Copies the rebuilt LEF and Verilog over the committed views after a change |
 | `make views` | Writes the Verilog models from the recomputed truth tables |
 | `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
-| `make study` | Runs the schematic walk of all four adders at tt, ss and cold ss and regenerates `doc/study` |
+| `make study` | Walks the schematics and the extracted netlists of all four adders at tt, ss and cold ss, runs the restoring inverter's mismatch window, and regenerates `doc/study` |
+| `make deck-rules` | Compares the rule table with the values that the kit's KLayout DRC deck reads, into `rules/deck_comparison.md` |
 | `make signoff` | Runs `signoff run signoff/reaxt.toml` |
 | `make pending` | Prints the open items |
 

@@ -22,13 +22,20 @@ The adders and the fill cells are tapless. `reaxt_tap_1` carries an N+ tie under
 
 ## Vector time and corners
 
-A passed high keeps creeping up through subthreshold conduction, so a pass-transistor output has no settled level, only a level at a stated time. The library states one vector time, 20 ns, which is also the shuttle's vector period (a 50 MHz vector clock). Every logic level, truth table and swing that the library states is read at that time. The signoff configuration gives it as `step_ns = 20`.
+A passed high keeps creeping up through subthreshold conduction, so a pass-transistor output has no settled level, only a level at a stated time. Every logic level, truth table and swing that the library states is read at a stated vector time, which the signoff configuration gives as `step_ns`.
+
+| Cells | Vector time | Read through |
+|---|---|---|
+| `reaxt_axa1_1`, `reaxt_rinv_1` (full swing) | 20 ns, the shuttle's vector period | kit logic |
+| `reaxt_fa10_1`, `reaxt_axa2_1`, `reaxt_axa3_1` (reduced swing) | 1 us | `reaxt_rinv_1` on every output |
+
+The reduced-swing cells state the levels that their outputs reach at 1 us (`levels`, the highest 0 and the lowest 1), read from signoff's own logic bench with the cyclic 64-vector sequence and `reaxt_rinv_1` and four `sg13g2_inv_1` on every output. Drive every output of these cells into `reaxt_rinv_1` and nothing else. Its trip point is placed between their weakest passed levels at tt and ss, with three joint sigmas of mismatch on each side, and it carries no keeper, because a low passed through a PMOS cannot overcome one at cold ss. No trip point reads them at 20 ns, or at cold ss at any time.
 
 | Corner | Process | VDD | Temperature | Role |
 |---|---|---|---|---|
 | tt | tt | 1.2 V | 25 C | sign-off |
 | ss | ss | 1.08 V | 125 C | sign-off, worst resistors and capacitors |
-| ss_cold | ss | 1.08 V | -40 C | study (schematic walk) |
+| ss_cold | ss | 1.08 V | -40 C | study (schematic and extracted walks, nominal window run) |
 
 ## Rules for parts that are not built yet
 

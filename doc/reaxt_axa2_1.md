@@ -1,0 +1,104 @@
+# reaxt_axa2_1 datasheet
+
+`reaxt_axa2_1` is the approximate XNOR-based adder AXA2 of "Approximate XOR/XNOR-based Adders for Inexact Computing" (Section III.3.3), drawn for IHP SG13G2 at 1.2 V. It has six transistors. Its Sum is the XNOR of X and Y, and its Cout is exact. Both outputs are passed levels, so AXA2 is a reduced-swing cell: it is read 1 us after each input change, through `reaxt_rinv_1` on every output.
+
+## Function
+
+| X | Y | Cin | Cout | Sum | Exact sum | Error distance |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 1 | 0 | 1 |
+| 0 | 0 | 1 | 0 | 1 | 1 | 0 |
+| 0 | 1 | 0 | 0 | 0 | 1 | 1 |
+| 0 | 1 | 1 | 1 | 0 | 2 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 | 1 |
+| 1 | 0 | 1 | 1 | 0 | 2 | 0 |
+| 1 | 1 | 0 | 1 | 1 | 2 | 1 |
+| 1 | 1 | 1 | 1 | 1 | 3 | 0 |
+
+Sum = XNOR(X, Y) and Cout = XNOR(X, Y) ? X : Cin. The table is recomputed from the circuit by `reaxt/study/truth.py` and equals the paper's Table 1, with a total error distance of 4. The Verilog model `verilog/reaxt_axa2_1.v` is generated from it by `python -m reaxt.views`.
+
+## Pins
+
+| Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
+|---|---|---|---|---|
+| X | input | 0.2132 | 0.4352 | Input inverter, and the source of the XNOR's and the multiplexer's NMOS |
+| Y | input | 0.2132 | | Gate of both XNOR pass devices |
+| Cin | input | | 0.34 | Source of the multiplexer's PMOS |
+| Sum | output | 0.2132 | 0.5576 | XNOR node, which also selects the carry multiplexer |
+| Cout | output | | 0.5576 | Carry multiplexer |
+| VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
+
+The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X and Cin reach diffusion and Sum reaches gates.
+
+## Circuit
+
+The paper's figure is missing from the text, so the circuit is reconstructed from the text and Table 1.
+
+| Stage | Devices | Choice |
+|---|---|---|
+| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
+| XNOR | `XNI`, `XPI` | Sum = Y ? X : XB: an NMOS gated by Y passes X, a PMOS gated by Y passes XB |
+| Carry multiplexer | `XNC`, `XPC` | Cout = Sum ? X : Cin: an NMOS gated by Sum passes X, a PMOS gated by Sum passes Cin |
+
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. After 010 to 110 the multiplexer's NMOS passes X under a gate that is itself a passed high, so Cout loses two thresholds and creeps up for microseconds (design review, finding 1).
+
+## Layout
+
+The cell is 7 sites wide, 3.36 um by 3.78 um (12.70 um2), 0.27 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in three poly columns, X, Y and Sum from the left.
+
+| Row | Diffusion islands |
+|---|---|
+| NMOS | VSS X XB, then X Y Sum, then X Sum Cout |
+| PMOS | VDD X XB Y Sum, then Cin Sum Cout |
+
+Every column order needs a break at both gaps in one row or the other, so the devices alone fix the width at 3.07 um, over 6 sites. The XNOR and carry NMOS could share their X source, but the Sum drain would then sit between the X column and that source, where neither Metal1 nor poly can lead it out, so they stand on islands of their own at no cost in width. X and Sum reach their gates through contacts with end caps above and below, beside the straps that pass them. Pin shapes are at least 0.21 um wide.
+
+The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
+
+## Operation
+
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change. No restoring inverter reads the cell at 20 ns at any corner, because the 010 to 110 and 100 to 110 transitions do not reach a level above any trip point in that time (schematic walk, `doc/study/walk_summary.md`).
+
+| Condition | Range |
+|---|---|
+| Vector time | 1 us (`step_ns = 1000`) |
+| Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
+| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.449 V against a highest low of 0.754 V at 1 us, so no trip point reads it |
+
+## Sign-off
+
+The sign-off figures come from `signoff run signoff/reaxt.toml` on the layout that `make cells` draws.
+
+| Check | Result |
+|---|---|
+| drc, abutment | no violation, alone between taps and beside kit cells in both flips |
+| lvs | 6 devices and 7 ports match the schematic `cells/reaxt_axa2_1/reaxt_axa2_1.spice` |
+| pex | 3.30 fF of wiring capacitance |
+| lef, original | pass |
+| logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, 1 us per vector, with `reaxt_rinv_1` and four `sg13g2_inv_1` on each output and the levels below |
+| spec | the window margins below |
+| liberty, arcs | open: the characteriser is not written yet |
+
+Signoff's logic check reads each output 900 ns into the vector. The levels below were read from its waveforms by `python -m reaxt.study.logic_levels reaxt_axa2_1`, and the stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners.
+
+| Output | Corner | Highest 0 (V) | Where | Lowest 1 (V) | Where | Stated levels (V) |
+|---|---|---|---|---|---|---|
+| Sum | tt | 0.280 | 111 > 101 | 0.917 | 101 > 111 | 0.29, 0.84 |
+| Sum | ss | 0.221 | 000 > 101 | 0.846 | 101 > 111 | 0.29, 0.84 |
+| Cout | tt | 0.551 | 111 > 100 | 0.647 | 100 > 110 | 0.56, 0.62 |
+| Cout | ss | 0.432 | 110 > 100 | 0.621 | 100 > 110 | 0.56, 0.62 |
+
+## Window and readout yield
+
+The restoring inverter's window is a specification row of the project's own bench, `benches/window/reaxt_axa2_1.sp`. The bench drives the cell from kit buffers through 010, 110, 100, 110, 111 and 100, which holds every transition that sets the highest low or the lowest high of the schematic walk at 1 us. It reads each level 1 us after its transition and finds the trip point of the same sample's inverter. The margin on each side must be at least three joint sigmas, that is, the mean less three sigmas of the per-sample margin must stay above zero. The study runs the same bench with seeds 1 to 10 (`python -m reaxt.study.window`, `doc/study/window.md`), and its figures equal signoff's.
+
+| Corner | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield at 1 us |
+|---|---|---|---|---|---|---|---|
+| tt | 84.4 | 15.8 | 37.0 | 43.7 | 5.0 | 28.7 | 10 of 10 samples |
+| ss | 111.9 | 15.7 | 64.9 | 111.4 | 4.4 | 98.3 | 10 of 10 samples |
+
+The readout yield is the share of mismatch samples in which the inverters read every one of these transitions right. Ten samples can show a yield below 100 % but cannot bound the yield near 100 %. The mean less three sigmas from ten samples is an estimate, not a bound.
+
+## Notes
+
+The delays of a Liberty file characterised with ideal ramps would be optimistic for a weak driver, because X and Cin load their drivers through pass devices. The study benches therefore drive the cell with kit buffers. No delay, energy or leakage has been measured yet.

@@ -1,0 +1,105 @@
+# reaxt_axa3_1 datasheet
+
+`reaxt_axa3_1` is the approximate XNOR-based adder AXA3 of "Approximate XOR/XNOR-based Adders for Inexact Computing" (Section III.3.4), drawn for IHP SG13G2 at 1.2 V. It has eight transistors. Its Sum is the XNOR of X and Y gated by Cin, and its Cout is exact. Both outputs are passed levels, so AXA3 is a reduced-swing cell: it is read 1 us after each input change, through `reaxt_rinv_1` on every output.
+
+## Function
+
+| X | Y | Cin | Cout | Sum | Exact sum | Error distance |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 | 1 | 1 | 0 |
+| 0 | 1 | 0 | 0 | 0 | 1 | 1 |
+| 0 | 1 | 1 | 1 | 0 | 2 | 0 |
+| 1 | 0 | 0 | 0 | 0 | 1 | 1 |
+| 1 | 0 | 1 | 1 | 0 | 2 | 0 |
+| 1 | 1 | 0 | 1 | 0 | 2 | 0 |
+| 1 | 1 | 1 | 1 | 1 | 3 | 0 |
+
+Sum = XNOR(X, Y) AND Cin and Cout = XNOR(X, Y) ? X : Cin. The table is recomputed from the circuit by `reaxt/study/truth.py` and equals the paper's Table 1, with a total error distance of 2. Equation 6 as printed differs from Table 1 in rows 000, 010, 100 and 110, so the cell follows Table 1 (`doc/study/truth_tables.md`). The Verilog model `verilog/reaxt_axa3_1.v` is generated from the table by `python -m reaxt.views`.
+
+## Pins
+
+| Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
+|---|---|---|---|---|
+| X | input | 0.2132 | 0.7584 | Input inverter, and the source of the XNOR's and the multiplexer's NMOS |
+| Y | input | 0.2132 | | Gate of both XNOR pass devices |
+| Cin | input | | 0.5576 | Source of the sum gate's NMOS and the multiplexer's PMOS |
+| Sum | output | | 0.5576 | Sum gate |
+| Cout | output | | 0.5576 | Carry multiplexer |
+| VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
+
+The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X and Cin reach diffusion.
+
+## Circuit
+
+The paper's figure is missing from the text, so the circuit is reconstructed from the text and Table 1.
+
+| Stage | Devices | Choice |
+|---|---|---|
+| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
+| XNOR | `XNI`, `XPI` | I = Y ? X : XB: an NMOS gated by Y passes X, a PMOS gated by Y passes XB |
+| Sum gate | `XNS`, `XPS` | Sum = I ? Cin : 0: an NMOS gated by I passes Cin, a PMOS gated by I passes VSS |
+| Carry multiplexer | `XNC`, `XPC` | Cout = I ? X : Cin: an NMOS gated by I passes X, a PMOS gated by I passes Cin |
+
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. I is a passed level, so the Sum gate and the multiplexer pass under a degraded gate, and the PMOS that passes VSS leaves a low one threshold above ground (design review, finding 1).
+
+## Layout
+
+The cell is 10 sites wide, 4.80 um by 3.78 um (18.14 um2), 0.38 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in four poly columns, X, Y, I and I from the left, and the two I columns are joined by a poly bar under the NMOS row.
+
+| Row | Diffusion islands |
+|---|---|
+| NMOS | XB X VSS, then I Y X I Cout, then Cin I Sum |
+| PMOS | VDD X XB Y I, then Cout I Cin, then Sum I VSS |
+
+Two breaks in each row are the fewest that any column order allows, and in every such order all three gaps are breaks. In each of them the NMOS I node lies between the X node and the X gate, so I crosses X on a poly jumper, which takes three tracks between the rows. The gap after X is held at 0.91 um and the gap after Y at 1.185 um, against 0.89 um for a plain break, to make room for the jumper's contact and for the Y pin beside the PMOS Cout connection. The PMOS VSS runs to the rail down a Metal1 channel past the right end of the rows. Pin shapes are at least 0.21 um wide.
+
+The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
+
+## Operation
+
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change. No restoring inverter reads the cell at 20 ns at any corner, because Cout after 010 to 110 and Sum after 011 to 111 do not reach a level above any trip point in that time (schematic walk, `doc/study/walk_summary.md`).
+
+| Condition | Range |
+|---|---|
+| Vector time | 1 us (`step_ns = 1000`) |
+| Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
+| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.350 V against a highest low of 0.634 V at 1 us, so no trip point reads it |
+
+## Sign-off
+
+The sign-off figures come from `signoff run signoff/reaxt.toml` on the layout that `make cells` draws.
+
+| Check | Result |
+|---|---|
+| drc, abutment | no violation, alone between taps and beside kit cells in both flips |
+| lvs | 8 devices and 7 ports match the schematic `cells/reaxt_axa3_1/reaxt_axa3_1.spice` |
+| pex | 4.92 fF of wiring capacitance |
+| lef, original | pass |
+| logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, 1 us per vector, with `reaxt_rinv_1` and four `sg13g2_inv_1` on each output and the levels below |
+| spec | the window margins below |
+| liberty, arcs | open: the characteriser is not written yet |
+
+Signoff's logic check reads each output 900 ns into the vector. The levels below were read from its waveforms by `python -m reaxt.study.logic_levels reaxt_axa3_1`, and the stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners.
+
+| Output | Corner | Highest 0 (V) | Where | Lowest 1 (V) | Where | Stated levels (V) |
+|---|---|---|---|---|---|---|
+| Sum | tt | 0.508 | 111 > 101 | 0.687 | 101 > 111 | 0.51, 0.66 |
+| Sum | ss | 0.390 | 111 > 101 | 0.664 | 101 > 111 | 0.51, 0.66 |
+| Cout | tt | 0.504 | 110 > 100 | 0.688 | 100 > 110 | 0.51, 0.66 |
+| Cout | ss | 0.387 | 110 > 100 | 0.665 | 100 > 110 | 0.51, 0.66 |
+
+## Window and readout yield
+
+The restoring inverter's window is a specification row of the project's own bench, `benches/window/reaxt_axa3_1.sp`. The bench drives the cell from kit buffers through 010, 110, 100, 110, 111, 101, 111, 011, 111, 001 and 101, which holds every transition that sets the highest low or the lowest high of the schematic walk at 1 us. It reads each level 1 us after its transition and finds the trip point of the same sample's inverter. The margin on each side must be at least three joint sigmas, that is, the mean less three sigmas of the per-sample margin must stay above zero. The study runs the same bench with seeds 1 to 10 (`python -m reaxt.study.window`, `doc/study/window.md`), and its figures equal signoff's.
+
+| Corner | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield at 1 us |
+|---|---|---|---|---|---|---|---|
+| tt | 106.7 | 19.4 | 48.5 | 83.6 | 5.3 | 67.6 | 10 of 10 samples |
+| ss | 137.7 | 19.6 | 78.9 | 149.8 | 4.4 | 136.6 | 10 of 10 samples |
+
+The readout yield is the share of mismatch samples in which the inverters read every one of these transitions right. Ten samples can show a yield below 100 % but cannot bound the yield near 100 %. The mean less three sigmas from ten samples is an estimate, not a bound.
+
+## Notes
+
+The delays of a Liberty file characterised with ideal ramps would be optimistic for a weak driver, because X and Cin load their drivers through pass devices. The study benches therefore drive the cell with kit buffers. No delay, energy or leakage has been measured yet.
