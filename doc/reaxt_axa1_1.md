@@ -46,7 +46,7 @@ Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 
 
 ## Layout
 
-The cell is 9 sites wide, 4.32 um by 3.78 um (16.33 um2). The gates stand in one poly column each, in the order X, Y, I, N from the left. The NMOS row holds three diffusion islands and the PMOS row four. I reaches its gate from both rows, with poly contacts on a track above the PMOS row and on a track between the rows. X reaches its gate through a poly contact above the PMOS row, moved Gat.b clear of the Y gate, and Y through a pad between the rows beside the XB strap. Pin shapes are at least 0.21 um wide (V1.a plus twice V1.c), so that a router can drop a Via1 on them.
+The cell is 9 sites wide, 4.32 um by 3.78 um (16.33 um2), 0.35 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in one poly column each, in the order X, Y, I, N from the left. The NMOS row holds three diffusion islands and the PMOS row four. I reaches its gate from both rows, with poly contacts on a track above the PMOS row and on a track between the rows. X reaches its gate through a poly contact above the PMOS row, moved Gat.b clear of the Y gate, and Y through a pad between the rows beside the XB strap. Pin shapes are at least 0.21 um wide (V1.a plus twice V1.c), so that a router can drop a Via1 on them.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 

@@ -42,7 +42,7 @@ At tt the inverter draws about a fifth of the kit inverter's current on the same
 
 ## Layout
 
-The cell is 7 sites wide, 3.36 um by 3.78 um (12.70 um2). The two 1.0 um gates stand side by side in poly columns joined by a poly bar between the rows, which carries the A contact. The NMOS row holds one island (VSS, the stack node, Y), and the PMOS row one island (VDD, Y, VDD). The stack node's Metal1 is drawn long enough for M1.d. A runs on a horizontal pin shape left of the contact, and Y on a strap over the NMOS drain that joins the PMOS drain above it.
+The cell is 7 sites wide, 3.36 um by 3.78 um (12.70 um2), against 5.44 um2 (3 sites) for the kit's `sg13g2_inv_1`. The two 1.0 um gates stand side by side in poly columns joined by a poly bar between the rows, which carries the A contact. The NMOS row holds one island (VSS, the stack node, Y), and the PMOS row one island (VDD, Y, VDD). The stack node's Metal1 is drawn long enough for M1.d. A runs on a horizontal pin shape left of the contact, and Y on a strap over the NMOS drain that joins the PMOS drain above it.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 

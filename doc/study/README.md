@@ -39,7 +39,7 @@ Every ngspice run goes through `reaxt/spice.py`. It runs the deck in its own fol
 | `python -m reaxt.study.truth report` | `doc/study/truth_tables.md` from `build/study/walk.json` |
 | `python -m reaxt.study.energy` | `doc/study/pin_energy.md` |
 
-`make study` runs the three commands in this order. The 12 walks took 246 and 262 s on 2 workers in two runs (about 490 and 520 core-seconds).
+`make study` runs the three commands in this order, and also the extraction and the extracted walk described in the next section. The 12 walks took 246 and 262 s on 2 workers in two runs (about 490 and 520 core-seconds).
 
 To check one netlist against its cell's truth table, run a timed walk at a single vector time:
 
@@ -48,6 +48,32 @@ python -m reaxt.study.truth check reaxt_axa1_1 --netlist cells/reaxt_axa1_1/reax
 ```
 
 The check instantiates the subcircuit by the port names of its `.subckt` line, so an extracted netlist with its ports in another order works. It prints every transition that passes or fails and every mismatching row. It exits with 0 when all 64 transitions read the cell's table through the first load inverter, with 1 on any mismatch and with 2 when it cannot run.
+
+## Walking the extracted netlists
+
+The extracted walk takes the netlist extracted from each adder's layout through the same bench, sequence, corners, vector time and read times as the schematic walk, and compares the two walks. `signoff extract` writes these netlists. Each is flat, keeps the schematic's port order and holds the wiring capacitance.
+
+```
+signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1
+python -m reaxt.study.walk --workers 2
+python -m reaxt.study.walk --workers 2 --extracted
+```
+
+The extraction reads each cell's GDS from `build/gds/`, so build the cells first (`make cells`). Every adder must be listed in the sign-off configuration.
+
+| File | Read or written | Holds |
+|---|---|---|
+| `build/extracted/CELL.spice` | read | the netlist that `signoff extract` writes |
+| `build/study/walk.json` | read | the schematic walk's results |
+| `build/study/walk_extracted.json` | written | every transition of every extracted walk |
+| `doc/study/walk_extracted/CELL_CORNER.md` | written | all 64 transitions per cell and corner, in the form of the schematic walk's tables |
+| `doc/study/walk_extracted.md` | written | the compared levels of both walks and their change |
+
+The comparison covers the levels that the restoring inverter depends on. These are every output level at 1 us that lies further than 10 % of the supply from the rail it should reach in either walk, and the lowest passed high and the highest passed low at each read time. For each of them, the comparison gives both values and the change in mV, and it lists every level that moves by more than 20 mV.
+
+Before it simulates, the walk stops with an error when a cell has no extracted netlist, naming the cell and the `signoff extract` command that writes it, or when the schematic walk's results lack a cell or corner. The comparison fails when a level is present in one walk and missing in the other, or when the two walks differ in ngspice version, vector time or read times.
+
+`make study` runs the extraction first and the extracted walk right after the schematic walk, both walks on `STUDY_WORKERS` workers (2 by default). EXTRACTED_TIMES
 
 ## Results
 
@@ -130,3 +156,5 @@ The three test files below took 24 s on this machine in the run that added the l
 ```
 
 They cover the runner's environment and failures, the de Bruijn sequence, the error distances and the transcribed Table 1, the valid-level classifier and the level pickers, the output parser, the truth-table check on the AXA1 schematic (tt and ss) and on a copy with X and Cin exchanged (`tests/cases/study/axa1_swapped_x_cin.spice`), and the pin energy. One walk level is compared with a second simulation: a hand-written deck (`tests/cases/study/axa2_lone_step.sp`) takes AXA2 alone through 101, 010 and 110 at tt, and its Sum and Cout 20 ns and 1 us after 010 to 110 must lie within 20 mV of the committed walk table. In the run that added it they agreed within 1 mV (Cout 0.453 V against 0.454 V at 20 ns). The full 12-walk run is `make study`, not a test.
+
+`tests/test_walk_extracted.py` checks the comparison on small hand-made walks, without ngspice. A change of 20.5 mV up or down is named and one of 19.5 mV is not, a level that one walk lacks fails, and a missing extracted netlist stops the walk with its message. Its 29 cases took 0.4 s in the run `.venv/bin/python -m pytest -q tests/test_walk_extracted.py`.
