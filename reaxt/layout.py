@@ -144,10 +144,14 @@ class Drawing:
                 out.write("        RECT " + " ".join(_um(value) for value in rect.box_um()) + " ;\n")
             out.write(f"    END\n  END {name}\n")
         inner = [rect for rect in metal if rect.net not in self.pins]
-        if inner:
-            out.write("  OBS\n    LAYER Metal1 ;\n")
-            for rect in inner:
-                out.write("      RECT " + " ".join(_um(value) for value in rect.box_um()) + " ;\n")
+        second = [rect for rect in self.rects if rect.layer == "Metal2.drawing"]
+        if inner or second:
+            out.write("  OBS\n")
+            for layer, shapes in (("Metal1", inner), ("Metal2", second)):
+                if shapes:
+                    out.write(f"    LAYER {layer} ;\n")
+                for rect in shapes:
+                    out.write("      RECT " + " ".join(_um(value) for value in rect.box_um()) + " ;\n")
             out.write("  END\n")
         out.write(f"END {self.name}\n")
         return out.getvalue()

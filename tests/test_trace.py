@@ -189,3 +189,15 @@ def test_length_for_area_refuses_a_length_rule(table):
         source.length_for_area("M1.b", source.rule("Cnt.a"))
     with pytest.raises(rules.UnknownRule):
         source.length_for_area("M1.zz", source.rule("Cnt.a"))
+
+
+def test_lef_obstructs_the_metal2_jumper(table):
+    found = build.drawing("reaxt_fa10_1", table)
+    second = [rect for rect in found.rects if rect.layer == "Metal2.drawing"]
+    print(f"reaxt_fa10_1 draws {len(second)} Metal2 rectangles")
+    assert second
+    text = found.lef()
+    obstruction = text[text.index("  OBS\n"):text.index(f"END {found.name}")]
+    assert "    LAYER Metal2 ;" in obstruction
+    for rect in second:
+        assert "RECT " + " ".join(f"{value:g}" for value in rect.box_um()) + " ;" in obstruction
