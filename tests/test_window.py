@@ -147,3 +147,10 @@ def test_static_current_agrees_with_an_operating_point(tmp_path):
     print(f"sweep {-swept * 1e6:.3f} uA, operating point {value * 1e6:.3f} uA")
     assert value > 0.2e-6
     assert -swept == pytest.approx(value, rel=0.01)
+
+
+def test_supply_current_is_stated_in_nanoamperes_to_three_figures():
+    print("formatting supply currents of -1.3851 uA, -57.04 nA and -27.3 pA")
+    assert window.nanoamperes(-1.3851e-6) == "1385"
+    assert window.nanoamperes(-57.04e-9) == "57"
+    assert window.nanoamperes(-27.3e-12) == "0.0273"

@@ -316,8 +316,10 @@ def weakest_levels(results, cells):
 
 # document
 
-def millivolts(value):
-    return f"{value * 1000:.1f}" if abs(value) < 5 else f"{value:.1f}"
+def nanoamperes(supply_current):
+    """Current drawn from a supply, which ngspice gives as negative, in nA to three figures or whole nA."""
+    value = -supply_current * 1e9
+    return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
 
 
 def document(results, inverter, weak, cells, samples, command, version, seconds):
@@ -339,7 +341,7 @@ def document(results, inverter, weak, cells, samples, command, version, seconds)
         values = inverter[corner_name]
         for name, cell in (("rinv", INVERTER), ("kit", "sg13g2_inv_1")):
             rows.append([corner_name, cell, report.volts(values[f"trip_{name}"]),
-                         f"{-values[f'high_current_{name}'] * 1e6:.2f}", f"{-values[f'low_current_{name}'] * 1e6:.2f}"])
+                         nanoamperes(values[f"high_current_{name}"]), nanoamperes(values[f"low_current_{name}"])])
     blocks.append("## Restoring inverter, nominal")
     blocks.append(
         "The weakest passed high and low are taken over the nominal runs of every cell below at each corner.")
@@ -348,8 +350,8 @@ def document(results, inverter, weak, cells, samples, command, version, seconds)
         "The trip point is the input at which the output crosses half the supply. The static current is drawn from "
         f"the inverter's own supply with the weakest high or the weakest low at its input. The kit's `sg13g2_inv_1` "
         f"stands beside {INVERTER} on the same input, for comparison.")
-    blocks.append(report.table(["Corner", "Inverter", "Trip point (V)", "Current at weakest high (uA)",
-                                "Current at weakest low (uA)"], rows))
+    blocks.append(report.table(["Corner", "Inverter", "Trip point (V)", "Current at weakest high (nA)",
+                                "Current at weakest low (nA)"], rows))
 
     # margins
     rows = []

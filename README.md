@@ -6,7 +6,7 @@ REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Ev
 
 | Cell | Function | Devices | Size | Read at |
 |---|---|---|---|---|
-| `reaxt_fa10_1` | Accurate 10-transistor full adder | 10 | see its datasheet | 1 us, through `reaxt_rinv_1` |
+| `reaxt_fa10_1` | Accurate 10-transistor full adder | 10 | 11 sites, 19.96 um2 | 1 us, through `reaxt_rinv_1` |
 | `reaxt_axa1_1` | Approximate XOR-based adder AXA1, Cout only (its Sum is the Cin net) | 8 | 9 sites, 16.33 um2 | 20 ns |
 | `reaxt_axa2_1` | Approximate XNOR-based adder AXA2 | 6 | 7 sites, 12.70 um2 | 1 us, through `reaxt_rinv_1` |
 | `reaxt_axa3_1` | Approximate XNOR-based adder AXA3 | 8 | 10 sites, 18.14 um2 | 1 us, through `reaxt_rinv_1` |

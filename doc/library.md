@@ -16,6 +16,7 @@ Every REAXT cell is a row cell on the kit's `CoreSite` and abuts the kit's `sg13
 | PMOS Activ | at least NW.c inside the NWell | rule table |
 | Activ, GatPoly and Metal1 off the rails and ties | at least 0.11, 0.09 and 0.09 um from a side, so that they clear the closest kit shapes (0.11, 0.105 and 0.105 um from their sides) and their own mirror, and the kit's 0.07 um pSD overhang still encloses Activ by pSD.c; `make cells` fails a shape that comes closer | rule table and the kit's GDS |
 | Pins | Metal1, each pin shape on Metal1.pin with its name on Metal1.text | kit cell LEF and GDS |
+| Wiring | Metal1 and GatPoly, and in `reaxt_fa10_1` one Metal2 jumper, which the LEF lists under OBS | kit cell LEF |
 | Boundary | prBoundary from (0, 0) to the cell's width and height | kit cell GDS |
 
 The adders and the fill cells are tapless. `reaxt_tap_1` carries an N+ tie under VDD and a P+ tie under VSS, with one contact each on the site centre, where the kit's cells in the next row put theirs. A row needs a tap within LU.a and LU.b (20 um) of every diffusion. The signoff configuration names `reaxt_tap_1` as the library's tap, so that a lone cell is checked between taps.

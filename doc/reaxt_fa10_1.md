@@ -1,0 +1,106 @@
+# reaxt_fa10_1 datasheet
+
+`reaxt_fa10_1` is the accurate 10-transistor full adder that "Approximate XOR/XNOR-based Adders for Inexact Computing" (Section III.3.1) takes as its reference, built from two 4-transistor XNOR gates and a 2-transistor carry multiplexer, and drawn for IHP SG13G2 at 1.2 V. Both outputs are passed levels, so it is a reduced-swing cell: it is read 1 us after each input change, through `reaxt_rinv_1` on every output.
+
+## Function
+
+| X | Y | Cin | Cout | Sum |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 |
+| 0 | 0 | 1 | 0 | 1 |
+| 0 | 1 | 0 | 0 | 1 |
+| 0 | 1 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 1 | 1 | 0 |
+| 1 | 1 | 0 | 1 | 0 |
+| 1 | 1 | 1 | 1 | 1 |
+
+I = XNOR(X, Y), Sum = XNOR(I, Cin) and Cout = I ? X : Cin. The table is recomputed from the circuit by `reaxt/study/truth.py` and equals the accurate columns of the paper's Table 1. The Verilog model `verilog/reaxt_fa10_1.v` is generated from it by `python -m reaxt.views`.
+
+## Pins
+
+| Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
+|---|---|---|---|---|
+| X | input | 0.2132 | 0.4352 | Input inverter, and the source of the first XNOR's and the multiplexer's NMOS |
+| Y | input | 0.2132 | | Gate of both first-XNOR pass devices |
+| Cin | input | 0.2132 | 0.34 | Gate of the sum XNOR, and the source of the multiplexer's PMOS |
+| Sum | output | | 0.5576 | Sum XNOR |
+| Cout | output | | 0.5576 | Carry multiplexer |
+| VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
+
+The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X and Cin reach diffusion.
+
+## Circuit
+
+The paper's figure is missing from the text, so the circuit is reconstructed from the text and Table 1.
+
+| Stage | Devices | Choice |
+|---|---|---|
+| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
+| First XNOR | `XNI`, `XPI` | I = Y ? X : XB: an NMOS gated by Y passes X, a PMOS gated by Y passes XB |
+| Inverter of I | `XNIB`, `XPIB` | IB = NOT I |
+| Sum XNOR | `XNS`, `XPS` | Sum = Cin ? I : IB: an NMOS gated by Cin passes I, a PMOS gated by Cin passes IB |
+| Carry multiplexer | `XNC`, `XPC` | Cout = I ? X : Cin: an NMOS gated by I passes X, a PMOS gated by I passes Cin |
+
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. After 010 to 110 the multiplexer's NMOS passes X under a gate that is itself a passed high, so Cout loses two thresholds and creeps up for microseconds (design review, finding 1).
+
+## Layout
+
+The cell is 11 sites wide, 5.28 um by 3.78 um (19.96 um2), 0.42 times the 47.2 um2 of the kit reference adder `kitfa`. The first three columns hold AXA2's front end, X, Y and I, and the inverter of I and the sum XNOR follow in columns Cin and I.
+
+| Row | Diffusion islands |
+|---|---|
+| NMOS | VSS X XB, then X Y I, then X I Cout, then Sum Cin I, then IB I VSS |
+| PMOS | VDD X XB Y I, then Cin I Cout, then Sum Cin IB I VDD |
+
+Every gap is a diffusion break in one row or the other, and the devices alone need 5.16 um, over 10 sites. Between the rows there is room for two tracks, and XB, Cout, Sum and IB each run straight from the NMOS to the PMOS, so in Metal1 and poly alone no order of the columns lets I and Cin both reach the right-hand columns. I therefore crosses on one Metal2 jumper, from a Via1 on the first XNOR's PMOS drain to a Via1 on the sum XNOR's NMOS source, and the LEF lists the jumper under OBS. Cin runs along the top track from its pin to a poly pad just past the first I column, which keeps its run along the VDD rail under the 1 um of M1.e. The gap after Y is held at 0.935 um, against 0.89 um for a plain break, so that the upper I contact clears the Cin strap. Pin shapes are at least 0.21 um wide.
+
+The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
+
+## Operation
+
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change. No restoring inverter reads the cell at 20 ns at any corner, because the 010 to 110 and 100 to 110 transitions do not reach a level above any trip point in that time (schematic walk, `doc/study/walk_summary.md`).
+
+| Condition | Range |
+|---|---|
+| Vector time | 1 us (`step_ns = 1000`) |
+| Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
+| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.450 V against a highest low of 0.732 V at 1 us, so no trip point reads it |
+
+## Sign-off
+
+The sign-off figures come from `signoff run signoff/reaxt.toml` on the layout that `make cells` draws.
+
+| Check | Result |
+|---|---|
+| drc, abutment | no violation, alone between taps and beside kit cells in both flips |
+| lvs | 10 devices and 7 ports match the schematic `cells/reaxt_fa10_1/reaxt_fa10_1.spice` |
+| pex | 5.64 fF of wiring capacitance |
+| lef, original | pass |
+| logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, 1 us per vector, with `reaxt_rinv_1` and four `sg13g2_inv_1` on each output and the levels below |
+| spec | the window margins below |
+| liberty, arcs | open: the characteriser is not written yet |
+
+Signoff's logic check reads each output 900 ns into the vector. The levels below were read from its waveforms by `python -m reaxt.study.logic_levels reaxt_fa10_1`, and the stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners.
+
+| Output | Corner | Highest 0 (V) | Where | Lowest 1 (V) | Where | Stated levels (V) |
+|---|---|---|---|---|---|---|
+| Sum | tt | 0.288 | 100 > 101 | 0.880 | 110 > 111 | 0.29, 0.80 |
+| Sum | ss | 0.236 | 111 > 101 | 0.807 | 101 > 111 | 0.29, 0.80 |
+| Cout | tt | 0.514 | 110 > 100 | 0.679 | 100 > 110 | 0.52, 0.65 |
+| Cout | ss | 0.397 | 110 > 100 | 0.654 | 100 > 110 | 0.52, 0.65 |
+
+## Window and readout yield
+
+The restoring inverter's window is a specification row of the project's own bench, `benches/window/reaxt_fa10_1.sp`. The bench drives the cell from kit buffers through 010, 110, 100, 110, 111 and 100, which holds every transition that sets the highest low or the lowest high of the schematic walk at 1 us. It reads each level 1 us after its transition and finds the trip point of the same sample's inverter. The margin on each side must be at least three joint sigmas, that is, the mean less three sigmas of the per-sample margin must stay above zero. The study runs the same bench with seeds 1 to 10 (`python -m reaxt.study.window`, `doc/study/window.md`), and its figures equal signoff's.
+
+| Corner | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield at 1 us |
+|---|---|---|---|---|---|---|---|
+| tt | 107.0 | 11.5 | 72.7 | 78.0 | 5.1 | 62.8 | 10 of 10 samples |
+| ss | 136.8 | 10.5 | 105.2 | 143.1 | 4.5 | 129.5 | 10 of 10 samples |
+
+The readout yield is the share of mismatch samples in which the inverters read every one of these transitions right. Ten samples can show a yield below 100 % but cannot bound the yield near 100 %. The mean less three sigmas from ten samples is an estimate, not a bound.
+
+## Notes
+
+The delays of a Liberty file characterised with ideal ramps would be optimistic for a weak driver, because X and Cin load their drivers through pass devices. The study benches therefore drive the cell with kit buffers. No delay, energy or leakage has been measured yet.
