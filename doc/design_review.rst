@@ -68,7 +68,7 @@ Findings of the design review
    * - 11
      - The window ignores the adder's own mismatch. An inverter that fits AXA2's nominal window still misreads 0.9 % of pairs of independent samples at tt, because AXA2's high after 010 to 110 has a sigma of 38 mV.
      - wrong result
-     - The window comes from one joint run of each XNOR adder with ``reaxt_rinv_1``: 10 samples at tt and ss with seeds 1 to 10, only the transitions that set each side, the trip point taken on the same sample's inverter. A ``[[spec]]`` row holds each side to three joint sigmas. AXA2 keeps 37.0 mV (high) and 28.7 mV (low) at tt, AXA3 48.5 and 67.6 mV. Every sample reads right at tt and ss. The sigma of AXA2's high in this bench is 15.8 mV, not 38 mV, on the extracted netlist with the restoring inverter as its load.
+     - The window comes from one joint run of each XNOR adder with ``reaxt_rinv_1``: 10 samples at tt and ss with seeds 1 to 10, only the transitions that set each side, the trip point taken on the same sample's inverter. A ``[[spec]]`` row holds each side to three joint sigmas. At tt, the mean less three sigmas is 72.7 mV (high) and 62.8 mV (low) for fa10, 37.0 and 28.7 mV for AXA2, and 48.5 and 67.6 mV for AXA3, and more at ss. Every sample reads right at tt and ss. The sigma of AXA2's high in this bench is 15.8 mV, not 38 mV, on the extracted netlist with the restoring inverter as its load.
      - ``signoff run`` (spec rows ``*_high_margin`` and ``*_low_margin``), ``python -m reaxt.study.window`` (``doc/study/window.md``), ``tests/test_window.py`` (margins on stand-in cells just past the trip point, in both orders)
    * - 12
      - Signoff's logic bench applies single-input steps from ideal sources into 2 fF, never 111 to 100, so stated levels pass with 100 mV of slack.
