@@ -55,8 +55,12 @@ extract: cells
 check-extracted: extract
 	$(PY) -m reaxt.study.truth check $(CELL) --netlist build/magic/$(CELL).spice --corner tt --step-ns 20
 
-study: setup
+study: setup cells
+	signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1
 	$(PY) -m reaxt.study.walk --workers $(STUDY_WORKERS)
+	$(PY) -m reaxt.study.walk --workers $(STUDY_WORKERS) --extracted
+	signoff extract signoff/reaxt.toml reaxt_rinv_1
+	$(PY) -m reaxt.study.window --workers $(STUDY_WORKERS)
 	$(PY) -m reaxt.study.truth report
 	$(PY) -m reaxt.study.energy
 

@@ -322,7 +322,7 @@ def nanoamperes(supply_current):
     return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
 
 
-def document(results, inverter, weak, cells, samples, command, version, seconds):
+def document(results, inverter, weak, cells, samples, command, version):
     blocks = ["# Window of the restoring inverter under mismatch"]
     blocks.append(
         f"Run `{command}` with {version} on the netlists that `signoff extract` writes. Each XNOR adder drives "
@@ -331,7 +331,7 @@ def document(results, inverter, weak, cells, samples, command, version, seconds)
         f"point is found on the same sample's inverter by shifting its input through a series source. "
         f"The mismatch runs take {samples} samples at each of {report.listing(SAMPLED_CORNERS)}, with seeds 1 to "
         f"{samples} of the kit's mismatch models, and a nominal run at each of {report.listing(NOMINAL_CORNERS)}. "
-        f"All runs took {seconds:.0f} core-seconds.")
+        f"The command prints the core-seconds of its runs.")
 
     # inverter
     rows, levels = [], []
@@ -416,7 +416,7 @@ def main(argv=None):
         seconds += extra
         command = report.command_line("reaxt.study.window", ["--workers", str(args.workers),
                                                              "--samples", str(args.samples)])
-        blocks = document(results, inverter, weak, args.cells, args.samples, command, version, seconds)
+        blocks = document(results, inverter, weak, args.cells, args.samples, command, version)
         report.write(DOCUMENT, command, blocks)
         print(f"window: wrote {DOCUMENT} after {time.monotonic() - start:.0f} s, {seconds:.0f} core-seconds")
     except (WindowError, spice.SpiceError, truth.TruthError) as error:

@@ -32,13 +32,13 @@ A passed high leaves the PMOS partly on and a passed low leaves the NMOS partly 
 
 The study (`python -m reaxt.study.window`, `doc/study/window.md`) finds the trip point by sweeping the input of the extracted cell, with four `sg13g2_inv_1` on its output, and measures the current from its own supply with the weakest passed high and the weakest passed low of the XNOR adders at that corner on its input. The kit's `sg13g2_inv_1` stands beside it on the same input.
 
-| Corner | Trip point (V) | Weakest high (V) | Current (uA) | Weakest low (V) | Current (uA) | `sg13g2_inv_1` trip point (V) | Its currents (uA) |
+| Corner | Trip point (V) | Weakest high (V) | Current (nA) | Weakest low (V) | Current (nA) | `sg13g2_inv_1` trip point (V) | Its currents (nA) |
 |---|---|---|---|---|---|---|---|
-| tt (1.2 V, 25 C) | 0.580 | 0.661 | 1.39 | 0.536 | 2.08 | 0.606 | 10.19 and 8.19 |
-| ss (1.08 V, 125 C) | 0.529 | 0.637 | 0.32 | 0.416 | 1.18 | 0.545 | 1.80 and 6.16 |
-| ss_cold (1.08 V, -40 C) | 0.517 | 0.342 | 0.04 | 0.647 | 0.66 | 0.542 | 0.04 and 1.04 |
+| tt (1.2 V, 25 C) | 0.580 | 0.661 | 1390 | 0.536 | 2076 | 0.606 | 10231 and 8158 |
+| ss (1.08 V, 125 C) | 0.529 | 0.637 | 437 | 0.416 | 571 | 0.545 | 2595 and 1372 |
+| ss_cold (1.08 V, -40 C) | 0.517 | 0.339 | 25.2 | 0.738 | 1.73 | 0.542 | 1.49 and 2.9 |
 
-At tt the inverter draws about a fifth of the kit inverter's current on the same degraded levels. At cold ss the weakest high lies below the weakest low, so no trip point reads the XNOR adders there, and the currents only show what the cell draws on those levels. The trip point under mismatch, taken on the same sample as the adder's levels, is given for each adder in its datasheet and in `doc/study/window.md`.
+At tt the inverter draws a fifth to a seventh of the kit inverter's current on the same degraded levels, and at ss a fifth to two fifths. At cold ss the weakest high lies below the weakest low, so no trip point reads the XNOR adders there, and the currents only show what the cell draws on those levels. The trip point under mismatch, taken on the same sample as the adder's levels, is given for each adder in its datasheet and in `doc/study/window.md`.
 
 ## Layout
 

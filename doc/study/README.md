@@ -73,7 +73,9 @@ The comparison covers the levels that the restoring inverter depends on. These a
 
 Before it simulates, the walk stops with an error when a cell has no extracted netlist, naming the cell and the `signoff extract` command that writes it, or when the schematic walk's results lack a cell or corner. The comparison fails when a level is present in one walk and missing in the other, or when the two walks differ in ngspice version, vector time or read times.
 
-`make study` runs the extraction first and the extracted walk right after the schematic walk, both walks on `STUDY_WORKERS` workers (2 by default). EXTRACTED_TIMES
+`make study` runs the extraction first and the extracted walk right after the schematic walk, both walks on `STUDY_WORKERS` workers (2 by default). `signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1` took 2 s, and the 12 extracted walks took 345 s on 2 workers (671 core-seconds) in one run of `python -m reaxt.study.walk --workers 2 --extracted`, all with ngspice-45.
+
+In that run, 73 of the 577 compared levels moved by more than 20 mV, 51 of them in AXA3. The largest changes are AXA3's Cout at ss_cold after 011 to 100 (0.322 V in the schematic walk, 0.525 V extracted) and after 100 to 111 (0.528 V, 0.725 V). The lowest passed high at 1 us moved by at most 14.2 mV in every cell and corner. The highest passed low at 1 us moved by at most 16 mV, except in AXA3 at ss_cold, where it rose from 0.634 V to 0.701 V.
 
 ## Results
 
