@@ -38,7 +38,7 @@ The study (`python -m reaxt.study.window`, `doc/study/window.md`) finds the trip
 | ss (1.08 V, 125 C) | 0.529 | 0.637 | 437 | 0.416 | 571 | 0.545 | 2595 and 1372 |
 | ss_cold (1.08 V, -40 C) | 0.517 | 0.339 | 25.2 | 0.738 | 1.73 | 0.542 | 1.49 and 2.9 |
 
-At tt the inverter draws a fifth to a seventh of the kit inverter's current on the same degraded levels, and at ss a fifth to two fifths. At cold ss the weakest high lies below the weakest low, so no trip point reads the XNOR adders there, and the currents only show what the cell draws on those levels. The trip point under mismatch, taken on the same sample as the adder's levels, is given for each adder in its datasheet and in `doc/study/window.md`.
+At tt the inverter draws between a seventh and a quarter of the kit inverter's current on the same degraded levels, and at ss between a sixth and two fifths. At cold ss the weakest high lies below the weakest low, so no trip point reads the XNOR adders there, and the currents only show what the cell draws on those levels. The trip point under mismatch, taken on the same sample as the adder's levels, is given for each adder in its datasheet and in `doc/study/window.md`.
 
 ## Layout
 

@@ -1,4 +1,4 @@
-# Schematic study of the REAXT adders
+# Study of the REAXT adders
 
 The study walks the four REAXT adders through every ordered pair of input vectors as transistor-level schematics, before any layout exists. It recomputes their truth tables and total error distances, finds the transitions that do not reach a valid level in time, and states the weakest levels that the restoring inverter must later tell apart.
 
@@ -76,6 +76,19 @@ Before it simulates, the walk stops with an error when a cell has no extracted n
 `make study` runs the extraction first and the extracted walk right after the schematic walk, both walks on `STUDY_WORKERS` workers (2 by default). `signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1` took 2 s, and the 12 extracted walks took 345 s on 2 workers (671 core-seconds) in one run of `python -m reaxt.study.walk --workers 2 --extracted`, all with ngspice-45.
 
 In that run, 73 of the 577 compared levels moved by more than 20 mV, 51 of them in AXA3. The largest changes are AXA3's Cout at ss_cold after 011 to 100 (0.322 V in the schematic walk, 0.525 V extracted) and after 100 to 111 (0.528 V, 0.725 V). The lowest passed high at 1 us moved by at most 14.2 mV in every cell and corner. The highest passed low at 1 us moved by at most 16 mV, except in AXA3 at ss_cold, where it rose from 0.634 V to 0.701 V.
+
+## Window of the restoring inverter
+
+The window study places `reaxt_rinv_1` against the levels of the three XNOR adders on their extracted netlists, with the kit's mismatch models on every device of the bench, the adder, its restoring inverters and their loads alike. Each adder drives `reaxt_rinv_1` and four `sg13g2_inv_1` on every output from kit buffers, through only the transitions that set the highest low and the lowest high of the schematic walk at 1 us. The bench is generated into `benches/window/CELL.sp` by `python -m reaxt.study.window --decks`, and it is the same bench that the signoff configuration's window rows simulate.
+
+```
+signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
+python -m reaxt.study.window --workers 2
+```
+
+Each run reads every level 1 us after its transition and then finds the trip point of the inverter on that output by shifting the inverter's input through a 0 V series source, so that the level and the trip point come from one sample. It prints the least high margin, the least low margin and whether every read was right. The study takes 10 samples at tt and at ss with seeds 1 to 10, and a nominal run at each of the three corners. It writes `doc/study/window.md` with the mean, sigma and mean less three sigmas of each margin, the readout yield, and the nominal trip point and static current of `reaxt_rinv_1` beside those of `sg13g2_inv_1` on the weakest levels. The command prints its core-seconds. One run took 355 s on 2 workers and 705 core-seconds, with ngspice-45.
+
+`make study` runs it after the extracted walk.
 
 ## Results
 
