@@ -1,6 +1,6 @@
 # Study of the REAXT adders
 
-The study walks the four REAXT adders through every ordered pair of input vectors as transistor-level schematics, before any layout exists. It recomputes their truth tables and total error distances, finds the transitions that do not reach a valid level in time, and states the weakest levels that the restoring inverter must later tell apart.
+The study walks the four REAXT adders through every ordered pair of input vectors, first as transistor-level schematics and then as the netlists extracted from their layouts. It recomputes their truth tables and total error distances, finds the transitions that do not reach a valid level in time, states the weakest levels that the restoring inverter must tell apart, and places that inverter's trip point under mismatch.
 
 ## Cells
 
