@@ -198,6 +198,37 @@ class Stack:
         return contact_metal(drawing, x, low, net, caps)
 
 
+def device_rows(drawing):
+    """NMOS from the template's bottom, and PMOS under a track above it: the track and each row's bottom and top."""
+    source = drawing.source
+    rule, const, param, define, names = source.rule, source.const, source.param, source.define, drawing.names
+    nmos_top = define("nmos_top", names["nmos_bottom"] + param("wn"))
+    top_track = define("top_track", const("ROW_H") - names["rail_half"] - rule("M1.b") - rule("Cnt.a"))
+    pmos_top = define("pmos_top", top_track - rule("Cnt.e"))
+    pmos_bottom = define("pmos_bottom", pmos_top - param("wp"))
+    require(pmos_bottom >= const("KIT_NWELL_BOTTOM") + rule("NW.c"), drawing, "the PMOS leaves the NWell")
+    return top_track, {"n": (names["nmos_bottom"], nmos_top), "p": (pmos_bottom, pmos_top)}
+
+
+def stacked(drawing, gates, nmos, pmos, least_gaps=None):
+    """The drawn stack of a description's gate columns and islands in the device rows, and the top track."""
+    top_track, rows = device_rows(drawing)
+    stack = Stack(drawing, gates, {"n": (nmos, *rows["n"]), "p": (pmos, *rows["p"])}, drawing.source.param("l"),
+                  least_gaps)
+    stack.draw()
+    return stack, top_track
+
+
+def finish(drawing, right, inputs, outputs, what="devices"):
+    """Declare the signal pins, and stop a drawing whose rightmost shape needs more than its sites."""
+    for name in inputs:
+        drawing.pin(name, "INPUT")
+    for name in outputs:
+        drawing.pin(name, "OUTPUT")
+    require(right <= drawing.width, drawing, f"the {what} need {right.nm} nm of {drawing.width.nm}")
+    return drawing
+
+
 def contact_lows(source, bottom, top, pitch):
     """Bottom edges of the contacts that fit between an Activ's bottom and top, packed from the bottom."""
     rule = source.rule

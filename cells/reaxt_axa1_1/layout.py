@@ -1,6 +1,6 @@
 """reaxt_axa1_1 layout."""
 
-from reaxt.row import METAL, Stack, require, template
+from reaxt.row import METAL, finish, require, stacked, template
 from reaxt.trace import largest, least
 
 PARAMETERS = {"sites": 9, "wn": 640, "wp": 1000, "l": 130}
@@ -11,21 +11,14 @@ PMOS = [["VDD", "X", "XB"], ["X", "Y", "I"], ["XB", "I", "N"], ["VDD", "N", "Cou
 
 
 def draw(name, source):
-    rule, const, param, half, define = source.rule, source.const, source.param, source.half, source.define
+    rule, const, half, define = source.rule, source.const, source.half, source.define
     drawing = template(name, source)
     names = drawing.names
     height, rail = const("ROW_H"), names["rail_half"]
     contact, endcap = half(rule("Cnt.a")), rule("M1.c1")
 
     # rows and tracks
-    nmos_top = define("nmos_top", names["nmos_bottom"] + param("wn"))
-    top_track = define("top_track", height - rail - rule("M1.b") - rule("Cnt.a"))
-    pmos_top = define("pmos_top", top_track - rule("Cnt.e"))
-    pmos_bottom = define("pmos_bottom", pmos_top - param("wp"))
-    require(pmos_bottom >= const("KIT_NWELL_BOTTOM") + rule("NW.c"), drawing, "the PMOS leaves the NWell")
-    stack = Stack(drawing, GATES, {"n": (NMOS, names["nmos_bottom"], nmos_top),
-                                   "p": (PMOS, pmos_bottom, pmos_top)}, param("l"))
-    stack.draw()
+    stack, top_track = stacked(drawing, GATES, NMOS, PMOS)
     n_strap_top = stack.span("n", "XB", 1)[1]
     p_strap_bottom, p_strap_top = stack.span("p", "XB", 1)
     lower = define("lower_track", n_strap_top + rule("M1.b"))
@@ -82,11 +75,4 @@ def draw(name, source):
     drawing.rect(METAL, x("n", "N", 3) - contact, upper, n_gate, upper + rule("Cnt.a"), "N")
 
     # pins
-    drawing.pin("X", "INPUT")
-    drawing.pin("Y", "INPUT")
-    drawing.pin("Cin", "INPUT")
-    drawing.pin("Cout", "OUTPUT")
-
-    right = x("n", "Cout", 4) + stack.edge + names["activ_side"]
-    require(right <= drawing.width, drawing, f"the devices need {right.nm} nm of {drawing.width.nm}")
-    return drawing
+    return finish(drawing, x("n", "Cout", 4) + stack.edge + names["activ_side"], ["X", "Y", "Cin"], ["Cout"])

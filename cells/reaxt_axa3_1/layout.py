@@ -1,7 +1,6 @@
 """reaxt_axa3_1 layout."""
 
-from reaxt.row import METAL, Stack, contact_lows, poly_contact, require, side_margins, template
-from reaxt.trace import largest
+from reaxt.row import METAL, Stack, contact_lows, finish, poly_contact, require, side_margins, template
 
 PARAMETERS = {"sites": 10, "wn": 640, "wp": 1000, "l": 130}
 
@@ -120,12 +119,5 @@ def draw(name, source):
     drawing.rect(METAL, channel - contact, -rail, channel + contact, vss_low + rule("Cnt.a"), "VSS")
 
     # pins
-    drawing.pin("X", "INPUT")
-    drawing.pin("Y", "INPUT")
-    drawing.pin("Cin", "INPUT")
-    drawing.pin("Sum", "OUTPUT")
-    drawing.pin("Cout", "OUTPUT")
-
     right = channel + contact + side_margins(source)["Metal1.drawing"]
-    require(right <= drawing.width, drawing, f"the routing needs {right.nm} nm of {drawing.width.nm}")
-    return drawing
+    return finish(drawing, right, ["X", "Y", "Cin"], ["Sum", "Cout"], "routing")

@@ -1,7 +1,7 @@
 """reaxt_fa10_1 layout."""
 
-from reaxt.row import METAL, Stack, require, template
-from reaxt.trace import largest
+from reaxt import front
+from reaxt.row import METAL, finish, require, stacked, template
 
 PARAMETERS = {"sites": 11, "wn": 640, "wp": 1000, "l": 130}
 
@@ -16,89 +16,31 @@ PMOS = [["VDD", "X", "XB", "Y", "I"], ["Cin", "I", "Cout"], ["Sum", "Cin", "IB",
 
 
 def draw(name, source):
-    rule, const, param, half, define = source.rule, source.const, source.param, source.half, source.define
+    rule, param, half, define = source.rule, source.param, source.half, source.define
     drawing = template(name, source)
     names = drawing.names
-    height, rail = const("ROW_H"), names["rail_half"]
+    height, rail = source.const("ROW_H"), names["rail_half"]
     contact, endcap, pin = half(rule("Cnt.a")), rule("M1.c1"), half(names["pin_w"])
     via = half(rule("V1.a"))
-
-    # rows and tracks
-    nmos_top = define("nmos_top", names["nmos_bottom"] + param("wn"))
-    top_track = define("top_track", height - rail - rule("M1.b") - rule("Cnt.a"))
-    pmos_top = define("pmos_top", top_track - rule("Cnt.e"))
-    pmos_bottom = define("pmos_bottom", pmos_top - param("wp"))
-    require(pmos_bottom >= const("KIT_NWELL_BOTTOM") + rule("NW.c"), drawing, "the PMOS leaves the NWell")
 
     # Hold the gap after Y open, so that the upper I contact clears the Cin strap beside it.
     to_contact = rule("Cnt.f") + contact
     i_gap = define("i_gap", rule("Gat.b") + rule("Cnt.d") + contact + contact + endcap + rule("M1.b") + pin + to_contact)
-    stack = Stack(drawing, GATES, {"n": (NMOS, names["nmos_bottom"], nmos_top),
-                                   "p": (PMOS, pmos_bottom, pmos_top)}, param("l"), {2: i_gap})
-    stack.draw()
-    n_strap_top = stack.span("n", "XB", 1)[1]
-    p_strap_bottom, p_strap_top = stack.span("p", "XB", 1)
-    lower = define("lower_track", n_strap_top + rule("M1.b"))
-
-    # Lift the X track over the endcaps of the lower gate contacts, which it passes.
-    upper = define("upper_track", lower + rule("Cnt.a") + endcap + rule("M1.b"))
-    require(upper + rule("Cnt.a") + rule("M1.b") <= p_strap_bottom, drawing, "the X track meets the PMOS straps")
-    require(p_strap_top + rule("M1.b") <= top_track, drawing, "the top track meets the PMOS straps")
+    stack, top_track = stacked(drawing, GATES, NMOS, PMOS, {2: i_gap})
     x = stack.x
 
-    # supplies
-    stack.strap("n", "VSS", 0, down_to=-rail)
+    # input inverter, first XNOR and their tracks
+    tracks = front.draw(stack, top_track, "I")
+    lower, p_strap_bottom, p_strap_top = tracks["lower"], tracks["p_strap_bottom"], tracks["p_strap_top"]
+
+    # supplies at the right
     stack.strap("n", "VSS", 5, down_to=-rail)
-    stack.strap("p", "VDD", 0, up_to=height + rail)
     stack.strap("p", "VDD", 5, up_to=height + rail)
-
-    # XB straight across
-    stack.strap("n", "XB", 1, up_to=p_strap_top)
-
-    # X over the upper track
-    pin_x = stack.strap("n", "X", 1, width=names["pin_w"], up_to=upper + rule("Cnt.a"))
-    stack.strap("n", "X", 2, up_to=upper + rule("Cnt.a"))
-    drawing.rect(METAL, x("n", "X", 1) - contact, upper, x("n", "X", 2) + contact, upper + rule("Cnt.a"), "X")
-    drawing.label("X", pin_x)
-
-    # Reach the X column under the XB strap, with the contact's Metal1 against the X strap.
-    x_gate = define("x_gate_contact", x("n", "X", 1) - rule("Cnt.a"))
-    stack.gate_contact(0, x_gate, lower, "X", caps="ends")
-    require(x_gate + contact + rule("Cnt.d") + rule("Gat.b") <= stack.left[1], drawing,
-            "the X gate pad meets the Y column")
-    require(x_gate - contact >= x("n", "XB", 1) + contact + rule("M1.b"), drawing,
-            "the X gate contact meets the XB strap")
-
-    # I from the NMOS to its first column on the lower track
-    stack.strap("n", "I", 2, up_to=lower + rule("Cnt.a"))
-    i_low = define("i_low_contact", x("n", "I", 2) + rule("Cnt.a"))
-    stack.gate_contact(2, i_low, lower, "I", caps="ends")
-    require(i_low - contact - rule("Cnt.d") - rule("Gat.b") >= stack.right[1], drawing,
-            "the lower I gate pad meets the Y column")
-    require(i_low + contact + rule("M1.b") <= x("n", "X", 2) - contact, drawing,
-            "the lower I gate contact meets the X strap")
-
-    # I from the PMOS to its first column over the top track
-    stack.strap("p", "I", 2, width=names["pin_w"], up_to=top_track + rule("Cnt.a"))
-    i_high = define("i_high_contact", largest(
-        x("p", "I", 2), stack.right[1] + rule("Gat.b") + rule("Cnt.d") + contact))
-    stack.gate_contact(2, i_high, top_track, "I")
-
-    # Y from the top track down the free PMOS column
-    y_gate = define("y_gate_contact", x("p", "I", 2) - pin - rule("M1.b") - endcap - contact)
-    stack.gate_contact(1, y_gate, top_track, "Y")
-    require(y_gate - contact - endcap >= x("p", "XB", 1) + contact + rule("M1.b"), drawing,
-            "the Y pin meets the XB strap")
-    require(y_gate - contact - rule("Cnt.d") >= stack.right[0] + rule("Gat.b"), drawing,
-            "the Y gate pad meets the X column")
-    pin_y = drawing.rect(METAL, y_gate - contact - endcap, upper + rule("Cnt.a") + rule("M1.b"),
-                         y_gate + contact + endcap, top_track + rule("Cnt.a"), "Y")
-    drawing.label("Y", pin_y)
 
     # Cin up to the top track and along it to its column
     pin_cin = stack.strap("p", "Cin", 2, width=names["pin_w"], up_to=top_track + rule("Cnt.a"))
     drawing.label("Cin", pin_cin)
-    require(i_high + contact + endcap + rule("M1.b") <= x("p", "Cin", 2) - pin, drawing,
+    require(tracks["high"] + contact + endcap + rule("M1.b") <= x("p", "Cin", 2) - pin, drawing,
             "the upper I contact meets the Cin strap")
     # Keep the Cin run along the VDD rail under 1 um (M1.e) by joining its column with a poly pad from just past the I column.
     cin_gate = define("cin_gate_contact", stack.right[2] + rule("Gat.b") + rule("Cnt.d") + contact)
@@ -139,12 +81,4 @@ def draw(name, source):
                  via_high + rule("V1.a") + rule("Mn.c"), "I")
 
     # pins
-    drawing.pin("X", "INPUT")
-    drawing.pin("Y", "INPUT")
-    drawing.pin("Cin", "INPUT")
-    drawing.pin("Sum", "OUTPUT")
-    drawing.pin("Cout", "OUTPUT")
-
-    right = x("n", "VSS", 5) + stack.edge + names["activ_side"]
-    require(right <= drawing.width, drawing, f"the devices need {right.nm} nm of {drawing.width.nm}")
-    return drawing
+    return finish(drawing, x("n", "VSS", 5) + stack.edge + names["activ_side"], ["X", "Y", "Cin"], ["Sum", "Cout"])

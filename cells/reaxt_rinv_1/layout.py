@@ -1,6 +1,6 @@
 """reaxt_rinv_1 layout."""
 
-from reaxt.row import METAL, Stack, require, side_margins, template
+from reaxt.row import METAL, finish, require, side_margins, stacked, template
 from reaxt.trace import largest
 
 PARAMETERS = {"sites": 7, "wn": 300, "wp": 350, "l": 1000}
@@ -11,21 +11,14 @@ PMOS = [["VDD", "A", "Y", "A", "VDD"]]
 
 
 def draw(name, source):
-    rule, const, param, half, define = source.rule, source.const, source.param, source.half, source.define
+    rule, const, half, define = source.rule, source.const, source.half, source.define
     drawing = template(name, source)
     names = drawing.names
     height, rail = const("ROW_H"), names["rail_half"]
     contact, endcap = half(rule("Cnt.a")), rule("M1.c1")
 
     # rows
-    nmos_top = define("nmos_top", names["nmos_bottom"] + param("wn"))
-    top_track = define("top_track", height - rail - rule("M1.b") - rule("Cnt.a"))
-    pmos_top = define("pmos_top", top_track - rule("Cnt.e"))
-    pmos_bottom = define("pmos_bottom", pmos_top - param("wp"))
-    require(pmos_bottom >= const("KIT_NWELL_BOTTOM") + rule("NW.c"), drawing, "the PMOS leaves the NWell")
-    stack = Stack(drawing, GATES, {"n": (NMOS, names["nmos_bottom"], nmos_top),
-                                   "p": (PMOS, pmos_bottom, pmos_top)}, param("l"))
-    stack.draw()
+    stack, top_track = stacked(drawing, GATES, NMOS, PMOS)
     x = stack.x
 
     # supplies
@@ -41,7 +34,7 @@ def draw(name, source):
 
     # A on a pad between the rows, both columns joined in poly
     a_track = define("a_track", largest(ns_top + rule("M1.b"),
-                                        nmos_top + rule("Gat.d") + rule("Cnt.d")))
+                                        stack.rows["n"][2] + rule("Gat.d") + rule("Cnt.d")))
     stack.gate_contact(0, x("n", "NS", 1), a_track, "A")
     drawing.rect("GatPoly.drawing", stack.right[0], a_track - rule("Cnt.d"), stack.left[1],
                  a_track + rule("Cnt.a") + rule("Cnt.d"), "A")
@@ -60,9 +53,4 @@ def draw(name, source):
             "the Y track meets the PMOS straps")
 
     # pins
-    drawing.pin("A", "INPUT")
-    drawing.pin("Y", "OUTPUT")
-
-    right = x("n", "Y", 2) + stack.edge + names["activ_side"]
-    require(right <= drawing.width, drawing, f"the devices need {right.nm} nm of {drawing.width.nm}")
-    return drawing
+    return finish(drawing, x("n", "Y", 2) + stack.edge + names["activ_side"], ["A"], ["Y"])
