@@ -53,7 +53,7 @@ The cell is 11 sites wide, 5.28 um by 3.78 um (19.96 um2), 0.42 times the 47.2 u
 | NMOS | VSS X XB, then X Y I, then X I Cout, then Sum Cin I, then IB I VSS |
 | PMOS | VDD X XB Y I, then Cin I Cout, then Sum Cin IB I VDD |
 
-Every gap is a diffusion break in one row or the other, and the devices alone need 5.16 um, over 10 sites. Between the rows there is room for two tracks, and XB, Cout, Sum and IB each run straight from the NMOS to the PMOS, so in Metal1 and poly alone no order of the columns lets I and Cin both reach the right-hand columns. I therefore crosses on one Metal2 jumper, from a Via1 on the first XNOR's PMOS drain to a Via1 on the sum XNOR's NMOS source, and the LEF lists the jumper under OBS. Cin runs along the top track from its pin to a poly pad just past the first I column, which keeps its run along the VDD rail under the 1 um of M1.e. The gap after Y is held at 0.935 um, against 0.89 um for a plain break, so that the upper I contact clears the Cin strap. Pin shapes are at least 0.21 um wide.
+Every gap is a diffusion break in one row or the other, and the devices alone need 5.16 um, over 10 sites. Between the rows there is room for two tracks, and XB, Cout, Sum and IB each run straight from the NMOS to the PMOS. A search of the column orders with a grid router, over the layouts with three to five diffusion breaks at 10 to 12 sites, found none that routes in Metal1 and poly alone. The router is heuristic, so this is a finding, not a proof. I therefore crosses on one Metal2 jumper, from a Via1 on the first XNOR's PMOS drain to a Via1 on the sum XNOR's NMOS source, and the LEF lists the jumper under OBS. Cin runs along the top track from its pin to a poly pad just past the first I column, which keeps its run along the VDD rail under the 1 um of M1.e. The gap after Y is held at 0.935 um, against 0.89 um for a plain break, so that the upper I contact clears the Cin strap. Pin shapes are at least 0.21 um wide.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 
