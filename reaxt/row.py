@@ -142,10 +142,8 @@ class Stack:
     def contacts_y(self, row):
         """Bottom edges of the contacts of one row's columns, packed from the Activ's bottom."""
         _, bottom, top = self.rows[row]
-        found = []
-        for low in contact_lows(self.source, bottom, top, self.drawing.names["cnt_pitch"]):
-            found.append(self.source.define(f"{row}_cont{len(found)}", found[-1] + self.drawing.names["cnt_pitch"]
-                                            if found else low))
+        lows = contact_lows(self.source, bottom, top, self.drawing.names["cnt_pitch"])
+        found = [self.source.define(f"{row}_cont{k}", low) for k, low in enumerate(lows)]
         if not found:
             raise TraceError(f"{self.drawing.name}: the {row} row holds no contact")
         return found

@@ -154,3 +154,10 @@ def test_supply_current_is_stated_in_nanoamperes_to_three_figures():
     assert window.nanoamperes(-1.3851e-6) == "1385"
     assert window.nanoamperes(-57.04e-9) == "57"
     assert window.nanoamperes(-27.3e-12) == "0.0273"
+
+
+def test_a_sequence_without_a_low_read_fails(monkeypatch):
+    print("a window sequence of 110 and 111 only, where AXA2 reads no low")
+    monkeypatch.setitem(window.SEQUENCES, "reaxt_axa2_1", ("110", "111", "110"))
+    with pytest.raises(window.WindowError, match="reads no output that should be 0"):
+        window.reads("reaxt_axa2_1")

@@ -69,6 +69,11 @@ def reads(cell):
         transition = f"{sequence.vector_name(vectors[index - 1])} > {sequence.vector_name(vectors[index])}"
         for output in OUTPUTS:
             found.append(Read(output, index, table[vectors[index]][output], (index + 1) * HOLD, transition))
+
+    # Refuse a sequence with no high or no low read, whose margin on that side would stay at its start value.
+    for bit in (0, 1):
+        if not any(read.expected == bit for read in found):
+            raise WindowError(f"{cell}: the window sequence reads no output that should be {bit}")
     return found
 
 
@@ -269,8 +274,7 @@ def jobs(cells, samples, root):
             for seed in range(1, samples + 1):
                 title = f"REAXT window of {cell} at {corner.describe()}, mismatch seed {seed}"
                 planned.append(((cell, corner_name, seed), header(title, corner, netlists, seed) + text))
-    names = {key: "_".join(str(part) for part in key if part is not None) or "run" for key, _ in planned}
-    return planned, [(text, names[key], root) for key, text in planned]
+    return planned, [(text, "_".join(str(part) for part in key if part is not None), root) for key, text in planned]
 
 
 def run_window(cells, samples, workers, root=RESULTS):
