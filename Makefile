@@ -7,10 +7,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 CELL ?= reaxt_axa1_1
 STUDY_WORKERS ?= 2
+CHARACTERISE_WORKERS ?= 2
+LOGIC_CELLS := reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
 
-.PHONY: all setup rules cells trace update-views views extract check-extracted study test test-rules signoff pending clean
+.PHONY: all setup rules cells trace characterise update-views views extract check-extracted study test test-rules signoff pending clean
 
-all: cells views signoff
+all: cells characterise views signoff
 
 # tools and the virtual environment
 setup: $(VENV)/.installed
@@ -40,11 +42,19 @@ cells: setup
 trace: setup
 	$(PY) -m reaxt.build $(CELL) --check-trace
 
-# copy the rebuilt LEF and Verilog over the committed views after a change
-update-views: cells views
-	cp build/lef/*.lef lef/
-	cp build/verilog/*.v verilog/
+# Liberty at every corner, on the netlists that signoff extracts
+characterise: setup cells
+	signoff extract signoff/reaxt.toml $(LOGIC_CELLS)
+	$(PY) -m reaxt.characterise --workers $(CHARACTERISE_WORKERS)
 
+# copy the rebuilt LEF, Liberty and Verilog over the committed views after a change
+update-views: cells characterise views
+	cp build/lef/*.lef lef/
+	for corner in build/lib/*/; do mkdir -p lib/$$(basename $$corner) && cp $$corner*.lib lib/$$(basename $$corner)/; done
+	cp build/verilog/*.v verilog/
+	$(PY) -m reaxt.characterise.sheet
+
+# Verilog models with the delays of the Liberty that make characterise wrote
 views: setup
 	$(PY) -m reaxt.views
 

@@ -73,7 +73,7 @@ Findings of the design review
    * - 12
      - Signoff's logic bench applies single-input steps from ideal sources into 2 fF, never 111 to 100, so stated levels pass with 100 mV of slack.
      - degrades
-     - Each XNOR adder's entry sets ``vectors`` to the cyclic 64-vector sequence and ``fixture`` to ``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on every output, and its ``levels`` are read from that bench's waveforms at tt and ss, rounded outward to 10 mV. AXA1 takes the same vectors with four ``sg13g2_inv_1`` on Cout at 20 ns.
+     - Each XNOR adder's entry sets ``vectors`` to the cyclic 64-vector sequence and ``fixture`` to ``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on every output, and its ``levels`` were read from that bench's waveforms at tt and ss with ``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on every output, rounded outward to 10 mV. The fixtures were later removed (B5), so the logic check again loads each output with 2 fF and passes the same levels with more slack. The window rows (finding 11) hold the levels under the restoring inverter's load.
      - ``signoff run`` (logic), ``python -m reaxt.study.logic_levels``, ``tests/test_logic_levels.py``
    * - 13
      - Cold ss cannot be a sign-off corner of a configuration that lists the faithful cells, because no pair of levels separates their outputs there even at 1 us.
@@ -136,3 +136,23 @@ Faults found while building the first cells
      - blocks the release
      - Tap contacts sit on the site centres, as the kit's do.
      - ``signoff run`` (abutment)
+   * - B4
+     - A signoff configuration that names no tap extracts a tapless cell with its NWell and substrate floating. The floating well charges on the first edge and keeps its charge, so ``reaxt_rinv_1``'s output rises in 355 ps at 25 ps and 5 fF after any earlier edge, against 269 ps from the operating point and 384 ps with the well on VDD.
+     - wrong result
+     - Every configuration that simulates the cells names ``reaxt_tap_1`` as the library's tap, as ``signoff/reaxt.toml`` does, so that the wells are tied as a row ties them. The second configuration for cold ss must do the same.
+     - ``signoff run`` (arcs: ``reaxt_rinv_1`` delays equal the characteriser's)
+   * - B5
+     - The logic check's fixtures (``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on each output) enter every simulation of the cell, so the Liberty would describe the cell and its load together, a timing tool would count the restoring inverter's 14 fF twice, and its crowbar current would enter the cell's leakage.
+     - wrong result
+     - The fixtures are gone. Every Liberty table describes the cell alone, with the load on its outputs, and the logic check holds the stated levels with signoff's own 2 fF load.
+     - ``signoff run`` (logic, arcs)
+   * - B6
+     - A trial that starts four vectors ahead of its change, where signoff walks the whole sequence from power-up, misses charge that nodes with no driver keep for longer. In a run of ``reaxt_fa10_1`` at tt, 10 ps and 1 fF, 13 of its edges differ by more than 1 %, mostly slews of fast edges, the largest Cout's slew after 011 to 001 (31.6 ps against 26.3 ps). Walking the whole sequence costs about eight times as much, which the budget of 15 minutes on 2 cores does not allow.
+     - wrong result
+     - The slew tables are the mean over the side states, which lies inside the spread that signoff's own trials give, and the delays, which hardly move, are the slowest side state's. Signoff's arcs check passes every point that it simulates. The largest excess of a table over the range of signoff's own trials is 0.33 % (0.11 ps on 33.6 ps), and the largest in time 0.2 ns on a delay of 141.7 ns (0.14 %).
+     - ``signoff run`` (arcs)
+   * - B7
+     - The reduced-swing library's slew thresholds (47 % and 53 %) are 6 % of the supply apart, and its derate of 0.1 multiplies the time between them by ten, so time-step noise of a fast edge shows ten times over. Cout's slew after 010 to 011 of ``reaxt_fa10_1`` (tt, 10 ps, 1 fF, whole path) is 25.7 ps with 20 time points for each vector and 15.9 ps with 2000.
+     - wrong result
+     - The thresholds cannot be wider, because at 20 fF and 1 us the highest low is 0.537 V and the lowest high 0.653 V at tt (``doc/library.md``). The characteriser uses signoff's own time points and tolerances, so both read the same noise, and the mean over the side states damps it. Datasheets quote delays, which the noise does not reach.
+     - ``signoff run`` (arcs)

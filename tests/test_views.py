@@ -6,6 +6,7 @@ import subprocess
 import pytest
 
 from reaxt import views
+from reaxt.characterise import reader
 from reaxt.study import sequence, truth
 
 BENCH = """`timescale 1ns/1ps
@@ -43,9 +44,74 @@ def test_model_follows_the_truth_table(name, tmp_path):
         assert [int(bit) for bit in row[2:]] == [table[vector][pin] for pin in pins], f"row {vector}"
 
 
+COMMITTED_TT = views.ROOT / "lib" / "tt"
+
+
 def test_committed_models_equal_rebuilt():
     for name in views.drawn_logic_cells():
-        assert (views.ROOT / "verilog" / f"{name}.v").read_text() == views.verilog(name)
+        print(f"rebuilding {name} from {COMMITTED_TT}")
+        assert (views.ROOT / "verilog" / f"{name}.v").read_text() == views.verilog(name, views.cell_delays(name, COMMITTED_TT))
+
+
+def test_every_arc_has_a_path_delay():
+    for name in views.drawn_logic_cells():
+        delays = views.cell_delays(name, COMMITTED_TT)
+        text = views.verilog(name, delays)
+        print(f"{name}: {len(delays)} path delays")
+        assert text.count(" => ") == len(delays) > 0
+
+
+def test_path_delay_is_the_stated_table_entry(tmp_path):
+    slew, load = views.stated_point()
+    (tmp_path / "one.lib").write_text(ONE_CELL.format(slew=slew, load=load))
+    found = views.cell_delays("reaxt_rinv_1", tmp_path)
+    print(found)
+    assert found == {("A", "Y"): (0.4, 0.3)}
+    assert "(A => Y) = (0.4, 0.3);" in views.verilog("reaxt_rinv_1", found)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(views.ViewError, match="no Liberty file"):
+        views.cell_delays("reaxt_rinv_1", tmp_path)
+
+
+def test_cell_in_two_libraries_fails(tmp_path):
+    slew, load = views.stated_point()
+    for name in ("one.lib", "two.lib"):
+        (tmp_path / name).write_text(ONE_CELL.format(slew=slew, load=load))
+    with pytest.raises(views.ViewError, match="2 Liberty files"):
+        views.cell_delays("reaxt_rinv_1", tmp_path)
+
+
+def test_stated_point_off_the_grid_fails(tmp_path):
+    (tmp_path / "one.lib").write_text(ONE_CELL.format(slew=0.01, load=0.001))
+    with pytest.raises(reader.ReadError, match="is no slew"):
+        views.cell_delays("reaxt_rinv_1", tmp_path)
+
+
+ONE_CELL = """library (one) {{
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  cell (reaxt_rinv_1) {{
+    pin (Y) {{
+      direction : output;
+      timing () {{
+        related_pin : "A";
+        cell_rise (delay_template) {{
+          index_1 ("0.001, {slew}");
+          index_2 ("{load}, 1");
+          values ("0.1, 0.2", "0.4, 0.5");
+        }}
+        cell_fall (delay_template) {{
+          index_1 ("0.001, {slew}");
+          index_2 ("{load}, 1");
+          values ("0.1, 0.2", "0.3, 0.6");
+        }}
+      }}
+    }}
+  }}
+}}
+"""
 
 
 def test_unknown_cell_fails():

@@ -1,0 +1,7 @@
+"""Entry point of the characteriser"""
+
+import sys
+
+from reaxt.characterise import run
+
+sys.exit(run.main())

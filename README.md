@@ -14,7 +14,7 @@ REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Ev
 | `reaxt_tap_1` | NWell and substrate ties for the tapless cells | 0 | 1 site | |
 | `reaxt_fill_1`, `_2`, `_4`, `_8` | Rails, wells and implant only | 0 | 1, 2, 4 and 8 sites | |
 
-Every cell listed is drawn and passes signoff's drc, abutment, lvs, pex, lef and original checks, and every cell with logic passes its logic check at tt and ss (`signoff run signoff/reaxt.toml`). The XNOR-based adders pass their levels through pass devices, so their outputs do not reach the rails. They are read 1 us after each input change through `reaxt_rinv_1`, whose trip point lies between their weakest passed levels, and they have no operating point at cold ss. A row is 3.78 um high, and a site 0.48 um wide.
+Every cell listed is drawn and passes signoff's drc, abutment, lvs, pex, lef and original checks, every cell with logic passes its logic check at tt and ss, and the Liberty of every cell passes the liberty and arcs checks at tt and ss (`signoff run signoff/reaxt.toml`). The XNOR-based adders pass their levels through pass devices, so their outputs do not reach the rails. They are read 1 us after each input change through `reaxt_rinv_1`, whose trip point lies between their weakest passed levels, and they have no operating point at cold ss. A row is 3.78 um high, and a site 0.48 um wide.
 
 The adders take the paper's pin names X, Y and Cin. AXA1 has no Sum pin, because a schematic cannot short two ports without an element, so its Sum is wired to the Cin net in the block. The datasheet of each cell is in `doc/`, and the study of the adders' truth tables, error distances and settling at three corners is in `doc/study/`.
 
@@ -48,8 +48,9 @@ Other targets are available while you work:
 | `make rules` | Regenerates `rules/sg13g2_layout_rules.csv` from the kit's SG13G2 Layout Rules document |
 | `make cells` | Draws `build/gds`, `build/lef` and `build/trace` for every cell |
 | `make trace CELL=name` | Draws one cell and fails on any edge that names no rule, kit constant or design parameter |
-| `make update-views` | Copies the rebuilt LEF and Verilog over the committed views after a change |
-| `make views` | Writes the Verilog models from the recomputed truth tables |
+| `make update-views` | Copies the rebuilt LEF, Liberty and Verilog over the committed views after a change, and rewrites the timing sections of the datasheets |
+| `make characterise` | Extracts the logic cells with `signoff extract` and characterises them into `build/lib/tt` and `build/lib/ss`, printing the core-seconds of each cell and corner |
+| `make views` | Writes the Verilog models from the recomputed truth tables, with path delays from `build/lib/tt` |
 | `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
 | `make study` | Walks the schematics and the extracted netlists of all four adders at tt, ss and cold ss, runs the restoring inverter's mismatch window, and regenerates `doc/study` |
 | `make deck-rules` | Compares the rule table with the values that the kit's KLayout DRC deck reads, into `rules/deck_comparison.md` |
@@ -66,11 +67,15 @@ Every figure that is not met yet, and every cell, row and fault of the plan that
 |---|---|
 | `rules/` | The generated rule table |
 | `cells/NAME/` | Hand-written schematic `NAME.spice` and layout description `layout.py` |
-| `reaxt/` | Python package: rules, traced geometry, drawing, LEF, extraction, study |
-| `lef/`, `verilog/` | Committed LEF and Verilog views, equal to the rebuilt ones |
+| `reaxt/` | Python package: rules, traced geometry, drawing, LEF, extraction, characterisation, study |
+| `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, equal to the rebuilt ones, and `lib/characterise.toml`, the characteriser's libraries, thresholds and grids |
 | `benches/` | ngspice benches of the specification and the study |
 | `signoff/` | `reaxt.toml`, the locked `reaxt.limits.toml` and `pending` |
 | `tests/` | pytest suites, `tests/cases` (inputs written here), `tests/fixtures` (taken from elsewhere), `tests/faults` (planted faults) |
 | `doc/` | Datasheets, the study and `design_review.rst` |
 
 GDS, extracted netlists, waveforms and routed databases stay in `build/` and are never committed.
+
+## Liberty
+
+The two libraries of each corner, their thresholds and what each figure means are described in `doc/library.md`. `make characterise` prints the core-seconds of each cell and corner. Its run with 2 workers on the commit that added the characteriser took 854 s and 1688 core-seconds for both corners of the whole library, within the plan's 15 minutes on 2 cores. `reaxt_fa10_1` at tt was the most expensive cell and corner, at 305 core-seconds.
