@@ -147,10 +147,10 @@ Faults found while building the first cells
      - The fixtures are gone. Every Liberty table describes the cell alone, with the load on its outputs, and the logic check holds the stated levels with signoff's own 2 fF load.
      - ``signoff run`` (logic, arcs)
    * - B6
-     - A trial that starts four vectors ahead of its change, where signoff walks the whole sequence from power-up, misses charge that nodes with no driver keep for longer. In a run of ``reaxt_fa10_1`` at tt, 10 ps and 1 fF, 13 of its edges differ by more than 1 %, mostly slews of fast edges, the largest Cout's slew after 011 to 001 (31.6 ps against 26.3 ps). Walking the whole sequence costs about eight times as much, which the budget of 15 minutes on 2 cores does not allow.
+     - A trial starts four vectors ahead of its change, where signoff walks the whole sequence from power-up, and nodes that no device drives keep charge for longer. At 10 ps and 1 fF, with the vector times of the committed tables, ``python -m reaxt.characterise.history`` finds the full-swing cells within 0.14 %, and 25 of the reduced-swing cells' 352 delays and slews more than 1 % and 0.2 ps apart. The most is a slew of fa10's Sum after 111 to 011 at tt (27.26 ps against 23.9 ps), and the most for a delay 1.8 %. At a vector time of 4.93 us, two of fa10's Cout slews differ by 20 %. Walking the whole sequence costs about eight times as much, which the budget of 15 minutes on 2 cores does not allow.
      - wrong result
-     - The slew tables are the mean over the side states, which lies inside the spread that signoff's own trials give, and the delays, which hardly move, are the slowest side state's. Signoff's arcs check passes every point that it simulates. The largest excess of a table over the range of signoff's own trials is 0.33 % (0.11 ps on 33.6 ps), and the largest in time 0.2 ns on a delay of 141.7 ns (0.14 %).
-     - ``signoff run`` (arcs)
+     - The slew tables are the mean over the side states, which lies inside the spread that signoff's own trials give, and the delays, which hardly move, are the slowest side state's. Signoff's arcs check passes every point that it simulates. The largest excess of a table over the range of signoff's own trials is 0.33 % (0.11 ps on 33.6 ps), and the largest in time 0.2 ns on a delay of 141.7 ns (0.14 %). Only the lightest point was compared with the whole path.
+     - ``signoff run`` (arcs), ``python -m reaxt.characterise.history``, ``tests/test_characterise_crosscheck.py`` (fa10 at 2.606 us agrees within 1 %; at 4.93 us a listed miss, marked xfail)
    * - B7
      - The reduced-swing library's slew thresholds (47 % and 53 %) are 6 % of the supply apart, and its derate of 0.1 multiplies the time between them by ten, so time-step noise of a fast edge shows ten times over. Cout's slew after 010 to 011 of ``reaxt_fa10_1`` (tt, 10 ps, 1 fF, whole path) is 25.7 ps with 20 time points for each vector and 15.9 ps with 2000.
      - wrong result

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from reaxt import views
-from reaxt.characterise import deck, drivers, liberty, measure, reader, run, setup, sheet, tables, waves
+from reaxt.characterise import deck, drivers, history, liberty, measure, reader, run, setup, sheet, tables, waves
 from reaxt.study import truth
 
 CASES = pathlib.Path(__file__).parent / "cases" / "characterise"
@@ -438,3 +438,32 @@ def test_datasheet_without_notes_or_end_fails():
         sheet.updated("# cell\n", "block")
     with pytest.raises(sheet.SheetError, match="no end marker"):
         sheet.updated(f"# cell\n{sheet.START}\nold\n", "block")
+
+
+# history
+
+def history_transitions(delays):
+    return [hand_transition((0,), (1,), [measure.Edge("Y", True, delay, 2 * delay)]) for delay in delays]
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_history_deviations_find_the_greatest(order):
+    short, whole = history_transitions([100 * PICO, 50 * PICO]), history_transitions([101 * PICO, 40 * PICO])
+    if order == "reverse":
+        short.reverse()
+        whole.reverse()
+    found = history.deviations(short, whole)
+    worst = max(found, key=lambda entry: entry[0])
+    print(order, worst)
+    assert worst[0] == pytest.approx(0.25)
+    assert "40 ps" in worst[2]
+
+
+def test_history_of_unequal_lengths_fails():
+    with pytest.raises(history.HistoryError, match="gave 1 transitions and the whole path 0"):
+        history.deviations(history_transitions([1e-12]), [])
+
+
+def test_history_of_a_missing_edge_fails():
+    with pytest.raises(history.HistoryError, match="switches after 0 > 1 on the whole path only"):
+        history.deviations([hand_transition((0,), (1,))], history_transitions([1e-12]))

@@ -156,3 +156,43 @@ def test_missing_leakage_figure_fails(corner, netlist, tmp_path, monkeypatch):
     print("running the leakage deck with its last figure left out")
     with pytest.raises(spice.SpiceError, match="measures missing"):
         run.leakage_states(setup.cell(CELL), corner, netlist, tmp_path)
+
+
+# history
+
+HISTORY_CHANGES = (((0, 1, 1), (0, 0, 1)), ((0, 1, 0), (0, 1, 1)))
+
+
+def history_deviation(step, reference, root):
+    """Greatest relative difference of a delay or slew of reaxt_fa10_1 at tt, 10 ps and 1 fF, between four vectors of history and the whole path."""
+    name = "reaxt_fa10_1"
+    if not (setup.EXTRACTED / f"{name}.spice").is_file():
+        result = subprocess.run(["signoff", "extract", "signoff/reaxt.toml", name], cwd=spice.REPOSITORY,
+                                capture_output=True, text=True, check=False)
+        if result.returncode != 0:
+            pytest.fail(f"signoff extract of {name} exited with {result.returncode}")
+    cell, libraries = setup.cell(name), run.libraries()[0]
+    library = next(library for library in libraries if name in library.cells)
+    conditions = deck.Conditions(cell, setup.corner("tt"), library.thresholds, 1e-15, step, reference)
+    changes = [change for change in setup.changes(cell) if (change.before, change.after) in HISTORY_CHANGES]
+    short, _ = run.session(conditions, [deck.Trial(change, 10e-12) for change in changes], setup.netlist(name), root / "short")
+    whole, _ = run.session(conditions, [deck.Trial(change, 10e-12, None) for change in changes], setup.netlist(name), root / "whole")
+    worst = 0.0
+    for brief, full in zip(short, whole):
+        for edge in full.edges:
+            for what in ("delay", "slew"):
+                value, found = getattr(edge, what), getattr(brief.edge(edge.output), what)
+                print(f"{edge.output} {what} after {full.name}: {found * 1e12:.4g} ps short, {value * 1e12:.4g} ps whole")
+                worst = max(worst, abs(found - value) / value)
+    return worst
+
+
+def test_history_of_four_vectors_at_the_committed_vector_time(tmp_path):
+    # 2.606 us is the vector time that the committed tt tables give reaxt_fa10_1 at 1 fF
+    assert history_deviation(2.606e-6, 3.07e-6, tmp_path) < 0.01
+
+
+@pytest.mark.xfail(strict=True, reason="at a vector time of 4.93 us the slews of fast Cout edges after four vectors of "
+                                        "history differ from those after the whole path by 20 %")
+def test_history_of_four_vectors_at_a_longer_vector_time(tmp_path):
+    assert history_deviation(4.933e-6, 5.823e-6, tmp_path) < 0.01

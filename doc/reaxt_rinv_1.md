@@ -80,3 +80,5 @@ The mean leakage over the input states is 283 pW at tt and 280.8 pW at ss.
 The gate area of A is 1.3 um2, about five times the 0.2418 um2 that the kit's LEF gives for the input of `sg13g2_inv_1`, so an adder output that drives it carries more capacitance than one that drives a kit inverter. The window bench includes that load. The adders' Liberty tables describe each adder alone, so their timing tools add this pin's capacitance to the load of every output that drives it.
 
 The long channels that keep the crowbar current down also make the inverter slow: it takes about 0.4 ns at 60 ps and 5 fF at tt, where the kit's typical Liberty gives `sg13g2_inv_1` about 0.05 ns at the same slew and load. The rise energy is positive and the fall energy negative, because the input's edge couples charge through the large gate capacitances into the output and back into VDD. Their sum is the cell's own energy for a cycle.
+
+The slew axis reaches 240 ps, which covers the edges that kit buffers drive into the pin. The reduced-swing adders that the inverter exists for deliver far slower edges, because their outputs creep (up to 824 ns at 60 ps and 5 fF at tt, AXA2's Cout), so a timing tool extrapolates this cell's tables for them. Time those paths from the adders' vector time instead.
