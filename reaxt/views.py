@@ -40,18 +40,10 @@ def stated_point(path=CHARACTERISATION):
 
 def cell_delays(name, folder=LIBERTY, characterisation=CHARACTERISATION):
     """{(input, output): (rise, fall)} in ns, from the one Liberty file in folder that holds the cell."""
-    paths = sorted(Path(folder).glob("*.lib"))
-    if not paths:
+    if not any(Path(folder).glob("*.lib")):
         raise ViewError(f"no Liberty file in {folder}; run make characterise")
     slew, load = stated_point(characterisation)
-    holders = []
-    for path in paths:
-        library = reader.read(path)
-        if any(group.names[:1] == [name] for group in library.all("cell")):
-            holders.append((path, library))
-    if len(holders) != 1:
-        raise ViewError(f"{len(holders)} Liberty files in {folder} hold {name}")
-    path, library = holders[0]
+    path, library = reader.holder(name, folder)
     if library.attributes.get("time_unit") != "1ns" or library.attributes.get("capacitive_load_unit") != ["1", "pf"]:
         raise ViewError(f"{path} does not state its times in ns and its loads in pF")
     found = reader.delays(library, name, slew, load)

@@ -79,7 +79,7 @@ def test_cell_in_two_libraries_fails(tmp_path):
     slew, load = views.stated_point()
     for name in ("one.lib", "two.lib"):
         (tmp_path / name).write_text(ONE_CELL.format(slew=slew, load=load))
-    with pytest.raises(views.ViewError, match="2 Liberty files"):
+    with pytest.raises(reader.ReadError, match="2 Liberty files"):
         views.cell_delays("reaxt_rinv_1", tmp_path)
 
 

@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from reaxt import spice
-from reaxt.characterise import deck, reader, run, setup
+from reaxt.characterise import deck, reader, run, setup, tables
 
 ROOT = spice.BUILD / "characterise" / "history"
 SHARE = 0.01
@@ -20,16 +20,16 @@ class HistoryError(Exception):
 def vector_times(cell, corner, library, folder=spice.REPOSITORY / "lib"):
     """(vector time at the lightest load, at signoff's reference load) from the committed tables at the lightest slew."""
     found = reader.read(pathlib.Path(folder) / corner.name / f"{library.name}_{corner.liberty}.lib").one("cell", cell.name)
+    slew = library.slews[0] * 1e9
     per_load = {}
     for load in library.loads:
-        per_load[load] = [4 * reader.table_at(timing.one(f"cell_{edge}"), library.slews[0] * 1e9, load * 1e12) * 1e-9
-                          + 5 * reader.table_at(timing.one(f"{edge}_transition"), library.slews[0] * 1e9, load * 1e12) * 1e-9
-                          for pin in found.all("pin") for timing in pin.all("timing") for edge in ("rise", "fall")]
+        per_load[load] = {(pin.names[0], timing.attributes.get("related_pin"), edge): (
+            reader.table_at(timing.one(f"cell_{edge}"), slew, load * 1e12) * 1e-9,
+            reader.table_at(timing.one(f"{edge}_transition"), slew, load * 1e12) * 1e-9, None)
+            for pin in found.all("pin") for timing in pin.all("timing") for edge in ("rise", "fall")}
     if not per_load[library.loads[0]]:
         raise HistoryError(f"{cell.name} has no timing arc at {corner.name}")
-    reference = [run.interpolate(library.loads, [per_load[load][k] for load in library.loads], deck.REFERENCE_LOAD)
-                 for k in range(len(per_load[library.loads[0]]))]
-    return max(cell.step, *per_load[library.loads[0]]), max(cell.step, *reference)
+    return tables.required_step(cell.step, per_load[library.loads[0]].values()), run.reference_step(cell, library, per_load)
 
 
 def deviations(short, whole):

@@ -104,6 +104,18 @@ def read(path):
         raise ReadError(f"{path}: {error}") from None
 
 
+def holder(name, folder):
+    """(file, library) of the one Liberty file in folder that holds the cell."""
+    found = []
+    for path in sorted(pathlib.Path(folder).glob("*.lib")):
+        library = read(path)
+        if any(group.names[:1] == [name] for group in library.all("cell")):
+            found.append((path, library))
+    if len(found) != 1:
+        raise ReadError(f"{len(found)} Liberty files in {folder} hold {name}")
+    return found[0]
+
+
 def numbers(text):
     try:
         return [float(value) for value in text.replace(",", " ").split()]

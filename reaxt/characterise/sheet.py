@@ -19,25 +19,13 @@ class SheetError(Exception):
     pass
 
 
-def holder(name, folder):
-    """(file, library) of the one Liberty file in folder that holds the cell."""
-    found = []
-    for path in sorted(pathlib.Path(folder).glob("*.lib")):
-        library = reader.read(path)
-        if any(group.names[:1] == [name] for group in library.all("cell")):
-            found.append((path, library))
-    if len(found) != 1:
-        raise SheetError(f"{len(found)} Liberty files in {folder} hold {name}")
-    return found[0]
-
-
 def figure(value):
     return f"{value:.4g}"
 
 
 def section(name, root=LIBRARIES, characterisation=views.CHARACTERISATION):
     slew, load = views.stated_point(characterisation)
-    holders = {corner: holder(name, pathlib.Path(root) / corner) for corner in CORNERS}
+    holders = {corner: reader.holder(name, pathlib.Path(root) / corner) for corner in CORNERS}
     cells = {corner: library.one("cell", name) for corner, (_, library) in holders.items()}
     files = " and ".join(f"`{path.relative_to(spice.REPOSITORY) if path.is_relative_to(spice.REPOSITORY) else path}`"
                          for path, _ in holders.values())
