@@ -7,8 +7,9 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT
 CELL ?= reaxt_axa1_1
-STUDY_WORKERS ?= 2
-CHARACTERISE_WORKERS ?= 2
+STUDY_WORKERS ?= $(shell nproc)
+CHARACTERISE_WORKERS ?= $(shell nproc)
+SIGNOFF_RUN := build/signoff/reaxt
 BLOCK_CORES ?= $(shell nproc)
 BLOCK := build/block
 ORFS_RESULTS := $(BLOCK)/orfs/results/ihp-sg13g2/reaxt_shuttle_core/base
@@ -16,7 +17,7 @@ ORFS_REPORTS := $(BLOCK)/orfs/reports/ihp-sg13g2/reaxt_shuttle_core/base
 PATH_WORKERS ?= $(shell nproc)
 LOGIC_CELLS := reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
 
-.PHONY: all setup rules cells trace characterise update-views views closure paths extract check-extracted study block test test-rules signoff pending clean
+.PHONY: all setup rules cells kitfa kitfa-check trace characterise update-views views closure paths extract check-extracted study block test test-energy test-rules signoff pending clean
 
 all: cells characterise views block signoff
 
@@ -41,9 +42,16 @@ rules: setup
 deck-rules: $(VENV)/.installed
 	$(PY) -m reaxt.deck_rules --out rules/deck_comparison.md
 
-# GDS, LEF and trace of every cell
+# GDS, LEF and trace of every cell, and the GDS of the kit reference adder
 cells: setup
 	$(PY) -m reaxt.build
+	$(PY) -m reaxt.reference
+
+# kit reference adder: kit cells placed by reference and wired, extracted as the REAXT cells are
+kitfa: setup
+	$(PY) -m reaxt.reference kitfa
+	signoff extract signoff/kitfa.toml kitfa
+	$(PY) -m reaxt.reference kitfa --wiring build/extracted/kitfa.spice
 
 trace: setup
 	$(PY) -m reaxt.build $(CELL) --check-trace
@@ -80,14 +88,18 @@ extract: cells
 check-extracted: extract
 	$(PY) -m reaxt.study.truth check $(CELL) --netlist build/magic/$(CELL).spice --corner tt --step-ns 20
 
-study: setup cells
-	signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1
+study: setup cells kitfa
+	signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
 	$(PY) -m reaxt.study.walk --workers $(STUDY_WORKERS)
-	$(PY) -m reaxt.study.walk --workers $(STUDY_WORKERS) --extracted
-	signoff extract signoff/reaxt.toml reaxt_rinv_1
-	$(PY) -m reaxt.study.window --workers $(STUDY_WORKERS)
 	$(PY) -m reaxt.study.truth report
-	$(PY) -m reaxt.study.energy
+	$(PY) -m reaxt.study.window --workers $(STUDY_WORKERS) --signoff $(SIGNOFF_RUN)
+	$(PY) -m reaxt.study.pin_energy
+	$(PY) -m reaxt.study.results --workers $(STUDY_WORKERS) --signoff $(SIGNOFF_RUN)
+	$(PY) -m reaxt.study.crosscheck --workers $(STUDY_WORKERS)
+
+# kit reference adder's layout in the kit's DRC and LVS; kitfa has no LEF, so this is a partial run
+kitfa-check: kitfa
+	signoff run signoff/kitfa.toml --only lock,drc,lvs,pex,original,logic
 
 # shuttle core, placed and routed by ORFS on the ihp-sg13g2 platform
 block: setup cells
@@ -100,6 +112,9 @@ block: setup cells
 
 test: setup cells
 	$(PY) -m pytest -q
+
+test-energy: setup
+	$(PY) -m pytest -q tests/test_energy.py
 
 test-rules: setup
 	$(PY) -m pytest -q tests/test_rules.py

@@ -19,7 +19,7 @@ Findings of the design review
      - The carry multiplexer of fa10, AXA2 and AXA3 is selected by the XNOR output I, which is a passed high at X = Y = 1, so after 010 to 110 Cout loses a second threshold. A DC truth table still shows a valid 1.
      - blocks the release
      - The schematic walk of all 64 transitions at tt, ss and cold ss ran before any of these layouts. It confirms the case (Cout 0.48 V at 20 ns at tt for fa10, 0.45 V after 1 us at cold ss) and finds a second one: a low passed by two PMOS devices into row 100 (0.59 to 0.73 V at 20 ns, never valid at cold ss). Truth tables come from timed walks only. The faithful cells are drawn as they are, read at 1 us through ``reaxt_rinv_1``, and the restored variants follow.
-     - ``make study`` (``doc/study/walk_summary.md``, ``doc/study/walk_extracted.md``), ``tests/test_walk.py``, ``tests/test_study.py``, ``signoff run`` (logic at 1 us); open as ``plan:cell:restored_variants``
+     - ``make study`` (``doc/study/walk_summary.md``, and the study benches on the extracted netlists in ``doc/study/results.md`` and ``doc/study/bench/``), ``tests/test_walk.py``, ``tests/test_study.py``, ``signoff run`` (logic at 1 us); open as ``plan:cell:restored_variants``
    * - 2
      - A keeper in the restoring inverter holds a PMOS-passed low above the trip point at cold ss, and a carry ring with keepers never starts.
      - wrong result
@@ -63,7 +63,7 @@ Findings of the design review
    * - 10
      - Characterising four adders at two corners takes about 11 minutes on 2 cores.
      - degrades
-     - The characteriser will report its core-seconds and size its grids to the budget. The schematic walk, the extracted walk and the window run report their own.
+     - The characteriser reports its core-seconds and sizes its grids to the budget. The schematic walk, the study benches and the window study report their own.
      - open as ``reaxt:liberty``
    * - 11
      - The window ignores the adder's own mismatch. An inverter that fits AXA2's nominal window still misreads 0.9 % of pairs of independent samples at tt, because AXA2's high after 010 to 110 has a sigma of 38 mV.
@@ -78,8 +78,33 @@ Findings of the design review
    * - 13
      - Cold ss cannot be a sign-off corner of a configuration that lists the faithful cells, because no pair of levels separates their outputs there even at 1 us.
      - blocks the release
-     - Cold ss stays a study corner. Each XNOR adder's datasheet states its operating range, tt and ss at 1 us. The extracted walk runs cold ss beside tt and ss.
-     - ``doc/study/walk_extracted.md``; open as ``plan:corner:ss_cold``
+     - Cold ss stays a study corner. Each XNOR adder's datasheet states its operating range, tt and ss at 1 us. The schematic walk and the study benches run cold ss beside tt and ss.
+     - ``doc/study/walk_summary.md``, ``doc/study/results.md``; open as ``plan:corner:ss_cold``
+   * - 14
+     - A slot's supply brought in on ``sg13g2_IOPadVdd`` lands on the pad ring's own ``vdd`` bus, which the ring joins to the core supply, so every slot pad meets the core VDD and an adder's few femtojoules are read against the core's picojoules.
+     - wrong result
+     - The core supply alone will use ``sg13g2_IOPadVdd``. Each slot's and each oscillator's supply comes in through its own ``sg13g2_IOPadAnalog``, whose ``pad`` pin reaches the core edge as a port of its own. The rule is written in ``doc/library.md``. The die is not built yet.
+     - open as ``plan:die:pads_and_seal_ring``
+   * - 15
+     - The study cannot meet its budget while transients run twice: the extracted walk beside the study benches, and the window's mismatch samples beside signoff's.
+     - degrades
+     - Every transient runs once in CI. The study benches replace the extracted walk. Signoff runs the window's mismatch samples, and the window study reads them from signoff's run folder, so ``.ci/run`` runs ``make study`` after ``signoff run``. Every stage that runs ngspice takes its worker count from ``nproc``, and the document of each names no worker count. The schematic walk and the benches integrate with Gear's method at reltol 1e-5 under a 10 ns step ceiling, which cut the walk from about 500 to 163 core-seconds. In a walk of fa10 at tt, no level moved more than 5 mV from a run at reltol 1e-6 under a 0.2 ns ceiling.
+     - the CI wall time on 2 cores in ``README.md``, with its run; ``tests/test_window.py`` (a missing, garbled or foreign sample of signoff's run fails)
+   * - 16
+     - ``kitfa`` taken from the kit's SPICE netlists has no wiring, while every REAXT adder carries 3.3 to 5.6 fF of it, so ``kitfa``'s energy and Cout delay are understated in every headline ratio.
+     - wrong result
+     - ``kitfa`` is a layout of its own that places two ``sg13g2_xor2_1`` and one ``sg13g2_mux2_1`` of the kit's GDS by reference and wires P, X and Cin in Metal1 and Metal2 (``reference/kitfa``). ``signoff extract signoff/kitfa.toml kitfa`` writes the netlist that the benches simulate, with 14.46 fF of wiring, 3.65 fF of it on P and 3.45 fF on X.
+     - ``tests/test_kitfa.py`` (wiring capacitance on P and X, and a netlist without it fails), ``make kitfa-check`` in CI (signoff's drc, lvs, pex, original and logic on ``kitfa``)
+   * - 17
+     - Yosys has no half-adder cell type, so a map rule for a half adder never fires and ``reaxt_ha_1`` never appears, and a map wired by name joins the ``$fa`` outputs X and Y to REAXT's inputs of the same names.
+     - wrong result
+     - The map is not written yet. It must test each input's ``_TECHMAP_CONSTVAL_``, place ``reaxt_ha_1`` where one input is constant 0, and wire every pin explicitly. The rule is written in ``doc/library.md``.
+     - open as ``plan:cell:restored_variants``
+   * - 18
+     - Regenerated SVG plots cannot equal the committed ones while matplotlib is unpinned, writes its version and date, and draws text as glyph paths.
+     - blocks the release
+     - ``pyproject.toml`` pins matplotlib 3.11.2. ``reaxt/study/plot.py`` keeps text as text (``svg.fonttype = "none"``), fixes the hash salt, starts from matplotlib's default style and writes no date or creator.
+     - ``tests/test_plot.py`` (one plot rendered twice, also in a second process, compared byte for byte, and no date, creator or version in the file); CI regenerates ``doc/study`` and compares it
 
 Cases of the second review
 --------------------------
@@ -96,8 +121,8 @@ Cases of the second review
    * - S1
      - V times I at an input pin integrates to +C V^2 / 2 on a rise and -C V^2 / 2 on a fall, so over the cyclic 64 transitions it sums to zero while the driver's supply pays C V^2 per cycle. Pass-transistor adders charge most of their nodes through their inputs, so their energy reads low.
      - wrong result
-     - Held. A buffer driving 5 fF gives +3.600 and -3.600 fJ at the pin, and 8.018 fJ from its own supply less the unloaded buffer (7.2 fJ by hand). The energy bench must count the input buffers' own supply, less the same buffers unloaded, for ``kitfa`` too. The rule is in ``doc/library.md``.
-     - ``tests/test_study.py`` (pin energy against the hand calculation); open as ``plan:study:energy_per_transition:driver_supply``
+     - Held. A buffer driving 5 fF gives +3.600 and -3.600 fJ at the pin, and 8.018 fJ from its own supply less the unloaded buffer (7.2 fJ by hand). The study benches count the input buffers' own supply, less the same buffers unloaded on the same transitions, for ``kitfa`` too. The study README describes the benches.
+     - ``tests/test_study.py`` (pin energy against the hand calculation); the study benches take each driver's energy from its own supply less the same buffer unloaded, ``kitfa``'s too (``python -m reaxt.study.results``), and ``python -m reaxt.study.crosscheck`` holds the cell supply's energy on a known capacitor to C V^2
    * - S2
      - Fill and tap cells carry the rails and the NWell, and flipped rows share a VDD rail, so continuous rows join every slot's supply into one net.
      - wrong result

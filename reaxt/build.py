@@ -17,11 +17,12 @@ def names():
     return sorted(folder.name for folder in CELLS.iterdir() if (folder / "layout.py").is_file())
 
 
-def description(name):
-    path = CELLS / name / "layout.py"
+def description(name, folder=CELLS, kind="cell"):
+    """The layout description module of a cell in cells/ or another folder of the repository."""
+    path = folder / name / "layout.py"
     if not path.is_file():
-        raise TraceError(f"{name} has no layout description at cells/{name}/layout.py")
-    spec = importlib.util.spec_from_file_location(f"reaxt_cell_{name}", path)
+        raise TraceError(f"{name} has no layout description at {path.relative_to(ROOT)}")
+    spec = importlib.util.spec_from_file_location(f"reaxt_{kind}_{name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -17,7 +17,7 @@ KIT_SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 DECK = "deck.sp"
 LOG = "ngspice.log"
-DEFAULT_WORKERS = 2
+DEFAULT_WORKERS = len(os.sched_getaffinity(0))
 
 STEP_LIMIT = re.compile(r"^\s*stop\s+after\s+(\d+)\s*$", re.IGNORECASE | re.MULTILINE)
 THREADS = re.compile(r"num_threads\s*=\s*(\S+)", re.IGNORECASE)
@@ -64,9 +64,10 @@ def ngspice_version():
     return match.group(0)
 
 
-def transient(step, stop, step_limit):
-    """Control lines for a transient bounded by a count of time points."""
-    return f"stop after {step_limit}\ntran {step:.6g} {stop:.6g}"
+def transient(step, stop, step_limit, ceiling=None):
+    """Control lines for a transient bounded by a count of time points, with an optional step ceiling."""
+    limit = "" if ceiling is None else f" 0 {ceiling:.6g}"
+    return f"stop after {step_limit}\ntran {step:.6g} {stop:.6g}{limit}"
 
 
 def check_deck(deck):

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from reaxt import spice
-from reaxt.study import energy, report, sequence, truth
+from reaxt.study import pin_energy, report, sequence, truth
 
 REPOSITORY = spice.REPOSITORY
 CASES = REPOSITORY / "tests" / "cases" / "study"
@@ -149,20 +149,20 @@ def test_check_that_cannot_run_fails(netlist, cell, message):
 # Pin energy
 
 def test_pin_energy_matches_hand_calculation(tmp_path):
-    run, simulated = energy.simulate(tmp_path)
-    hand = energy.hand_values()
+    run, simulated = pin_energy.simulate(tmp_path)
+    hand = pin_energy.hand_values()
     assert hand["pin_rise"] == pytest.approx(3.6e-15)
     assert hand["supply_cycle"] == pytest.approx(7.2e-15)
     for key in hand:
-        assert energy.within(simulated[key], hand[key]), (key, simulated[key])
+        assert pin_energy.within(simulated[key], hand[key]), (key, simulated[key])
 
 
 @pytest.mark.parametrize("expected", [7.2e-15, -3.6e-15])
 def test_energy_limit(expected):
-    assert energy.within(expected * 1.149, expected)
-    assert energy.within(expected * 0.851, expected)
-    assert not energy.within(expected * 1.151, expected)
-    assert not energy.within(expected * 0.849, expected)
+    assert pin_energy.within(expected * 1.149, expected)
+    assert pin_energy.within(expected * 0.851, expected)
+    assert not pin_energy.within(expected * 1.151, expected)
+    assert not pin_energy.within(expected * 0.849, expected)
 
 
 # Generated files

@@ -3,6 +3,7 @@
 .include sg13g2_stdcell.spice
 .include "${netlist}"
 .temp ${temperature}
+.option ${options}
 
 * supplies of the cell, the drivers and the loads
 VDD vdd 0 ${supply}

@@ -100,13 +100,13 @@ def slew_range(cells, pin):
     return lowest, limits[0] if len(set(limits)) == 1 else " and ".join(limits)
 
 
-def updated(text, block):
-    """The datasheet with its generated section replaced, or placed ahead of its notes."""
-    if START in text:
-        if END not in text.split(START, 1)[1]:
+def updated(text, block, start=START, end=END):
+    """The datasheet with a generated section replaced, or placed ahead of its notes."""
+    if start in text:
+        if end not in text.split(start, 1)[1]:
             raise SheetError("the generated section has no end marker")
-        head, rest = text.split(START, 1)
-        return head + block + rest.split(END, 1)[1]
+        head, rest = text.split(start, 1)
+        return head + block + rest.split(end, 1)[1]
     if BEFORE not in text:
         raise SheetError(f"the datasheet has no {BEFORE} section to place the timing ahead of")
     head, rest = text.split(BEFORE, 1)

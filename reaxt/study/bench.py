@@ -13,6 +13,13 @@ EDGE = 20e-12
 LOADS = 4
 POINTS_PER_LINE = 8
 
+# Gear integration keeps supply currents free of the trapezoidal rule's ringing. At reltol 1e-5 and a 10 ns
+# step ceiling, a 1 us walk of fa10 held every level within 5 mV of a run at reltol 1e-6 and a 0.2 ns ceiling
+# (the trapezoidal rule at a 1 ns step was 48 mV off), and a 6 us study bench every energy within 1 % of a
+# run at a 0.1 ns ceiling.
+OPTIONS = "klu method=gear reltol=1e-5"
+STEP_CEILING = 10e-9
+
 PORT_NETS = {"x": "x", "y": "y", "cin": "cin", "sum": "sum", "cout": "cout", "vdd": "vdd", "vss": "0"}
 REQUIRED_PORTS = ("x", "y", "cin", "cout", "vdd", "vss")
 OUTPUTS = ("Sum", "Cout")
@@ -132,7 +139,7 @@ def walk_deck(cell, netlist, corner, period, reads, sum_on_cin):
     # Start on the last vector so that the first step is the wrap pair, and
     # run one step past the last read, because a measure at the stop time fails.
     vectors = [walk[-1]] + walk
-    step = min(1e-9, period / 20)
+    step = min(STEP_CEILING, period / 20)
     stop = len(vectors) * period + step
 
     # reads of each output and of its first load
@@ -154,13 +161,14 @@ def walk_deck(cell, netlist, corner, period, reads, sum_on_cin):
         "model": corner.model,
         "netlist": str(netlist),
         "temperature": f"{corner.temperature:g}",
+        "options": OPTIONS,
         "supply": f"{corner.supply:g}",
         "x_source": source(vectors, 0, period, corner.supply),
         "y_source": source(vectors, 1, period, corner.supply),
         "cin_source": source(vectors, 2, period, corner.supply),
         "instance": instance(cell, ports),
         "loads": "\n".join(loads),
-        "transient": spice.transient(step, stop, step_limit(stop, step)),
+        "transient": spice.transient(step / 10, stop, step_limit(stop, step), step),
         "measures": "\n".join(measures),
     }
     deck = string.Template(TEMPLATE.read_text(encoding="utf-8")).substitute(fields)

@@ -106,7 +106,7 @@ def cyclic_vectors():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m reaxt.study.logic_levels")
+    parser = argparse.ArgumentParser(prog="python -m reaxt.study.logic_levels", allow_abbrev=False)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--run", type=pathlib.Path, default=pathlib.Path("build/signoff/reaxt"),
                         help="folder of a signoff run whose logic check ran the cells")

@@ -4,7 +4,16 @@ import pathlib
 
 
 def command_line(module, arguments):
-    return " ".join(["python -m", module, *arguments])
+    """The command as the documents give it, less the worker count, which changes no figure."""
+    kept, skip = [], False
+    for argument in arguments:
+        if skip:
+            skip = False
+        elif argument == "--workers":
+            skip = True
+        elif not argument.startswith("--workers="):
+            kept.append(argument)
+    return " ".join(["python -m", module, *kept])
 
 
 def generated_line(command):

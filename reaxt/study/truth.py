@@ -385,7 +385,7 @@ def check(cell, netlist, corner_name, step_ns, root=CHECK_ROOT):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    parser = argparse.ArgumentParser(prog="python -m reaxt.study.truth")
+    parser = argparse.ArgumentParser(prog="python -m reaxt.study.truth", allow_abbrev=False)
     commands = parser.add_subparsers(dest="command", required=True)
     checking = commands.add_parser("check")
     checking.add_argument("cell")

@@ -1,7 +1,6 @@
-"""Schematic and extracted walks of the REAXT adders"""
+"""Schematic walk of the REAXT adders"""
 
 import argparse
-import dataclasses
 import json
 import pathlib
 import sys
@@ -12,62 +11,13 @@ from reaxt.study import bench, levels, report, truth
 
 PERIOD = 1e-6
 READS = (20e-9, 1e-6)
-SWING_READ = 1e-6
-SHIFT_LIMIT = 0.020
 RESULTS = spice.BUILD / "study"
-EXTRACTED = spice.BUILD / "extracted"
 DOCUMENTS = spice.REPOSITORY / "doc" / "study"
 OUTPUTS = ("Sum", "Cout")
-EXTRACT_COMMAND = "signoff extract signoff/reaxt.toml"
-
-
-class WalkError(Exception):
-    pass
-
-
-@dataclasses.dataclass(frozen=True)
-class Source:
-    """Netlists that a walk simulates, and the names of what it writes."""
-    kind: str
-    results: str
-    folder: str
-
-
-SCHEMATIC = Source("schematic", "walk.json", "walk")
-EXTRACTION = Source("extracted", "walk_extracted.json", "walk_extracted")
-
-
-@dataclasses.dataclass(frozen=True)
-class Level:
-    """One level read in both walks, with the output and transition where each found it."""
-    cell: str
-    corner: str
-    name: str
-    read_ns: int
-    schematic: float
-    schematic_where: str
-    extracted: float
-    extracted_where: str
-
-    @property
-    def change(self):
-        return self.extracted - self.schematic
 
 
 def netlist(cell):
     return spice.REPOSITORY / "cells" / cell / f"{cell}.spice"
-
-
-def extracted_netlists(cells, folder=None):
-    """Extracted netlist of every cell, or one error that names each missing one."""
-    folder = pathlib.Path(folder or EXTRACTED)
-    found = {cell: folder / f"{cell}.spice" for cell in cells}
-    missing = [cell for cell, path in found.items() if not path.is_file()]
-    if missing:
-        paths = report.listing(f"{cell} ({shown(found[cell])})" for cell in missing)
-        raise WalkError(f"no extracted netlist for {paths}, "
-                        f"write {'it' if len(missing) == 1 else 'them'} with `{EXTRACT_COMMAND} {' '.join(missing)}`")
-    return found
 
 
 def shown(path):
@@ -120,7 +70,7 @@ def corner_text(runs):
     return ", ".join(bench.CORNERS[name].describe() for name in dict.fromkeys(run["corner"] for run in runs))
 
 
-def cell_document(run, command, version, source=SCHEMATIC):
+def cell_document(run, command, version):
     records = run["transitions"]
     headers = ["From", "To"]
     for output in OUTPUTS:
@@ -136,15 +86,9 @@ def cell_document(run, command, version, source=SCHEMATIC):
             row.append("yes" if not wrong else f"no ({', '.join(wrong)})")
         rows.append(row)
     sum_note = " Its Sum is the Cin net." if truth.CELLS[run["cell"]].sum_on_cin else ""
-    if source is SCHEMATIC:
-        title = f"# Walk of {run['cell']} at {run['corner']}"
-        where = ""
-    else:
-        title = f"# Extracted walk of {run['cell']} at {run['corner']}"
-        where = f" on the extracted netlist `{run['netlist']}`"
     return [
-        title,
-        f"Run `{command}`{where} at {run['corner_text']} with {version}, each vector held "
+        f"# Walk of {run['cell']} at {run['corner']}",
+        f"Run `{command}` at {run['corner_text']} with {version}, each vector held "
         f"{read_label(PERIOD)}.{sum_note} A transition is valid at a read time when the first load "
         f"inverter's output of every output lies within {levels.LIMIT:.0%} of the supply of the rail it must reach.",
         report.table(headers, rows),
@@ -183,197 +127,26 @@ def summary_document(runs, command, version):
     ]
 
 
-# Schematic against extraction
-
-def load_results(path, source):
-    """Saved results of one walk, with the fields that a comparison reads."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WalkError(f"no {source.kind} walk results at {shown(path)}, "
-                        f"run python -m reaxt.study.walk{'' if source is SCHEMATIC else ' --extracted'} first")
-    try:
-        data = json.loads(path.read_text(encoding="utf-8"))
-        missing = [field for field in ("netlists", "ngspice", "period_ns", "reads_ns", "limit", "runs")
-                   if field not in data]
-    except (json.JSONDecodeError, TypeError) as error:
-        raise WalkError(f"unreadable walk results {shown(path)}: {error}") from None
-    if missing:
-        raise WalkError(f"walk results {shown(path)} lack {report.listing(missing)}, rerun the walk")
-    if data["netlists"] != source.kind:
-        raise WalkError(f"walk results {shown(path)} hold {data['netlists']} netlists, not {source.kind} ones")
-    return data
-
-
-def schematic_run(runs, cell, corner):
-    """The one schematic run of a cell at a corner."""
-    found = [run for run in runs if run["cell"] == cell and run["corner"] == corner]
-    if len(found) != 1:
-        raise WalkError(f"the schematic walk holds {cell} at {corner} {len(found)} times, "
-                        f"rerun python -m reaxt.study.walk")
-    return found[0]
-
-
-def output_levels(run, kind):
-    """Readings of every output after every transition, keyed by output and transition."""
-    found = {}
-    for record in run["transitions"]:
-        for output in OUTPUTS:
-            key = (output, arrow(record))
-            if output not in record["outputs"]:
-                raise WalkError(f"{run['cell']} at {run['corner']}: {output} {arrow(record)} "
-                                f"is missing from the {kind} walk")
-            if key in found:
-                raise WalkError(f"{run['cell']} at {run['corner']}: {output} {arrow(record)} "
-                                f"appears twice in the {kind} walk")
-            found[key] = record["outputs"][output]
-    return found
-
-
-def swing_reduced(volts, supply, expected):
-    """True when a level lies further from the rail it should reach than the valid band allows."""
-    return abs(volts - expected * supply) > levels.LIMIT * supply
-
-
-def compare_run(schematic, extracted, reads_ns):
-    """Levels of one cell and corner that the restoring inverter depends on, from both walks."""
-    cell, corner = extracted["cell"], extracted["corner"]
-    label = f"{cell} at {corner}"
-    if schematic["supply"] != extracted["supply"]:
-        raise WalkError(f"{label}: supply {schematic['supply']} V in the schematic walk, "
-                        f"{extracted['supply']} V in the extracted walk")
-
-    # pair every output and transition
-    before = output_levels(schematic, "schematic")
-    after = output_levels(extracted, "extracted")
-    for one, other, kind in ((before, after, "extracted"), (after, before, "schematic")):
-        missing = [key for key in one if key not in other]
-        if missing:
-            raise WalkError(f"{label}: {' '.join(missing[0])} is missing from the {kind} walk")
-    for key, reading in before.items():
-        if reading["expected"] != after[key]["expected"]:
-            raise WalkError(f"{label}: {' '.join(key)} should reach another level in the extracted walk")
-        if len(reading["volts"]) != len(reads_ns) or len(after[key]["volts"]) != len(reads_ns):
-            raise WalkError(f"{label}: {' '.join(key)} has not one level for each read time")
-
-    # passed levels at each read
-    found = []
-    for read, read_ns in enumerate(reads_ns):
-        for name, bit, pick in (("lowest high", 1, levels.lowest_high), ("highest low", 0, levels.highest_low)):
-            old = pick(passed_levels(schematic["transitions"], read, bit))
-            new = pick(passed_levels(extracted["transitions"], read, bit))
-            found.append(Level(cell, corner, name, read_ns, old[0], old[1], new[0], new[1]))
-
-    # reduced swings at the late read
-    if nanoseconds(SWING_READ) not in reads_ns:
-        raise WalkError(f"the walks hold no read at {read_label(SWING_READ)}")
-    late = reads_ns.index(nanoseconds(SWING_READ))
-    supply = extracted["supply"]
-    for (output, transition), reading in before.items():
-        old = reading["volts"][late]
-        new = after[(output, transition)]["volts"][late]
-        bit = reading["expected"]
-        if swing_reduced(old, supply, bit) or swing_reduced(new, supply, bit):
-            found.append(Level(cell, corner, output, reads_ns[late], old, transition, new, transition))
-    return found
-
-
-def compare(schematic, extracted):
-    """Paired levels of every cell and corner of the extracted walk."""
-    for field in ("ngspice", "period_ns", "reads_ns", "limit"):
-        if schematic[field] != extracted[field]:
-            raise WalkError(f"the walks differ in {field}: {schematic[field]} in the schematic walk, "
-                            f"{extracted[field]} in the extracted walk")
-    found = []
-    try:
-        for run in extracted["runs"]:
-            found += compare_run(schematic_run(schematic["runs"], run["cell"], run["corner"]), run,
-                                 extracted["reads_ns"])
-    except (KeyError, TypeError, IndexError) as error:
-        raise WalkError(f"garbled walk results, no {error}") from None
-    return found
-
-
-def moved(found, limit=SHIFT_LIMIT):
-    """Levels that move further than the limit between the walks, in either direction."""
-    return [level for level in found if abs(level.change) > limit]
-
-
-def millivolts(change):
-    text = f"{change * 1000:+.1f}"
-    return "0.0" if text in ("+0.0", "-0.0") else text
-
-
-def moved_line(level):
-    read = truth.read_label(level.read_ns)
-    change = f"({millivolts(level.change)} mV)"
-    if level.name in OUTPUTS:
-        return (f"{level.cell} at {level.corner}, {level.name} {level.schematic_where} at {read}: "
-                f"{report.volts(level.schematic)} V in the schematic walk and "
-                f"{report.volts(level.extracted)} V in the extracted walk {change}")
-    return (f"{level.cell} at {level.corner}, {level.name} at {read}: {level.schematic_where} at "
-            f"{report.volts(level.schematic)} V in the schematic walk and {level.extracted_where} at "
-            f"{report.volts(level.extracted)} V in the extracted walk {change}")
-
-
-def comparison_document(found, runs, command, version):
-    shifted = moved(found)
-    listing = "\n".join(f"- {moved_line(level)}" for level in shifted)
-    blocks = [
-        "# Extracted walk against the schematic walk",
-        f"Run `{command}` with {version} at {corner_text(runs)}. Each adder's extracted netlist, written by "
-        f"`{EXTRACT_COMMAND}` to `{shown(EXTRACTED)}/`, walks the same bench, sequence, corners and read times "
-        f"as its schematic, each vector held {read_label(PERIOD)}. The levels come from the saved results of "
-        f"both walks.",
-        f"Each table holds the levels that the restoring inverter depends on: every output level at "
-        f"{read_label(SWING_READ)} that lies further than {levels.LIMIT:.0%} of the supply from the rail it "
-        f"should reach in either walk, and the lowest passed high and the highest passed low at each read time. "
-        f"The change is the extracted level less the schematic level.",
-        f"## Levels that move more than {SHIFT_LIMIT * 1000:g} mV",
-        listing or f"No level moves more than {SHIFT_LIMIT * 1000:g} mV.",
-    ]
-    headers = ["Corner", "Level", "Read at", "Where (schematic)", "Schematic (V)",
-               "Where (extracted)", "Extracted (V)", "Change (mV)"]
-    for cell in dict.fromkeys(level.cell for level in found):
-        rows = [[level.corner, level.name[0].upper() + level.name[1:], truth.read_label(level.read_ns),
-                 level.schematic_where, report.volts(level.schematic),
-                 level.extracted_where, report.volts(level.extracted), millivolts(level.change)]
-                for level in found if level.cell == cell]
-        blocks += [f"## {cell}", report.table(headers, rows)]
-    return blocks
-
-
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    parser = argparse.ArgumentParser(prog="python -m reaxt.study.walk")
+    parser = argparse.ArgumentParser(prog="python -m reaxt.study.walk", allow_abbrev=False)
     parser.add_argument("--workers", type=int, default=spice.DEFAULT_WORKERS)
     parser.add_argument("--cells", nargs="+", default=list(truth.CELLS), choices=list(truth.CELLS))
     parser.add_argument("--corners", nargs="+", default=list(bench.CORNERS), choices=list(bench.CORNERS))
     parser.add_argument("--results", default=str(RESULTS))
     parser.add_argument("--doc", default=str(DOCUMENTS))
-    parser.add_argument("--extracted", action="store_true",
-                        help="walk build/extracted/CELL.spice and compare it with the schematic walk")
     options = parser.parse_args(arguments)
     command = report.command_line("reaxt.study.walk", arguments)
     results = pathlib.Path(options.results)
     documents = pathlib.Path(options.doc)
-    source = EXTRACTION if options.extracted else SCHEMATIC
 
     try:
-        # netlists, and for an extraction the schematic walk to compare with
-        if options.extracted:
-            netlists = extracted_netlists(options.cells)
-            schematic = load_results(results / SCHEMATIC.results, SCHEMATIC)
-            for cell in options.cells:
-                for corner in options.corners:
-                    schematic_run(schematic["runs"], cell, corner)
-        else:
-            netlists = {cell: netlist(cell) for cell in options.cells}
-
         # run the walks
-        print(f"walking {len(options.cells)} {source.kind} cells at {len(options.corners)} corners "
+        netlists = {cell: netlist(cell) for cell in options.cells}
+        print(f"walking {len(options.cells)} schematic cells at {len(options.corners)} corners "
               f"on {options.workers} workers")
         start = time.monotonic()
-        walks, runs = walk_all(netlists, options.corners, options.workers, results / source.folder)
+        walks, runs = walk_all(netlists, options.corners, options.workers, results / "walk")
         elapsed = time.monotonic() - start
         version = runs[0].version
         print(f"{len(runs)} walks took {elapsed:.0f} s, {sum(run.seconds for run in runs):.0f} core-seconds")
@@ -401,35 +174,26 @@ def main(arguments=None):
         results.mkdir(parents=True, exist_ok=True)
         data = {
             "command": command,
-            "netlists": source.kind,
+            "netlists": "schematic",
             "ngspice": version,
             "period_ns": nanoseconds(PERIOD),
             "reads_ns": [nanoseconds(read) for read in READS],
             "limit": levels.LIMIT,
             "runs": records,
         }
-        path = results / source.results
+        path = results / "walk.json"
         path.write_text(json.dumps(data, indent=1) + "\n", encoding="utf-8")
         print(f"wrote {path}")
-
-        # pair the levels of both walks
-        if options.extracted:
-            found = compare(schematic, data)
-            print(f"paired {len(found)} levels, {len(moved(found))} move more than {SHIFT_LIMIT * 1000:g} mV")
-    except (spice.SpiceError, bench.BenchError, levels.LevelError, WalkError) as error:
+    except (spice.SpiceError, bench.BenchError, levels.LevelError) as error:
         print(f"walk: {error}", file=sys.stderr)
         return 2
 
     # tables
     for run in records:
-        path = report.write(documents / source.folder / f"{run['cell']}_{run['corner']}.md", command,
-                            cell_document(run, command, version, source))
+        path = report.write(documents / "walk" / f"{run['cell']}_{run['corner']}.md", command,
+                            cell_document(run, command, version))
         print(f"wrote {path}")
-    if options.extracted:
-        path = report.write(documents / "walk_extracted.md", command,
-                            comparison_document(found, records, command, version))
-    else:
-        path = report.write(documents / "walk_summary.md", command, summary_document(records, command, version))
+    path = report.write(documents / "walk_summary.md", command, summary_document(records, command, version))
     print(f"wrote {path}")
     return 0
 

@@ -2,11 +2,14 @@
 
 import argparse
 import dataclasses
+import json
 import math
 import pathlib
+import re
 import statistics
 import sys
 import time
+import tomllib
 
 from reaxt import spice
 from reaxt.study import bench, report, sequence, truth
@@ -28,6 +31,14 @@ DECKS = spice.REPOSITORY / "benches" / "window"
 EXTRACTED = spice.BUILD / "extracted"
 RESULTS = spice.BUILD / "study" / "window"
 DOCUMENT = spice.REPOSITORY / "doc" / "study" / "window.md"
+SIGNOFF = spice.BUILD / "signoff" / "reaxt"
+CONFIGURATION = spice.REPOSITORY / "signoff" / "reaxt.toml"
+
+SEED = re.compile(r"(?im)^\.option\s+seed\s*=\s*(\S+)")
+MOS_MODELS = re.compile(r"(?im)^\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)\s*$")
+TEMPERATURE = re.compile(r"(?im)^\.temp\s+(\S+)\s*$")
+SUPPLY = re.compile(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$")
+KIT_REDEFINED = re.compile(r"(?m)^Warning: redefinition of \.subckt sg13g2_\w+, ignored\s*$")
 
 # Vectors whose transitions set each side of the window in the schematic walk at 1 us, at tt and ss.
 SEQUENCES = {
@@ -198,13 +209,10 @@ def inverter_deck(high, low):
     return "\n".join([*lines, ".endc", ".end"]) + "\n"
 
 
-def header(title, corner, netlists, seed=None):
-    """Models, cells and conditions ahead of a bench body; a seed asks for the mismatch models."""
-    model = f"{corner.model}_mismatch" if seed is not None else corner.model
-    lines = [f"* {title}", f".lib cornerMOSlv.lib {model}", ".include sg13g2_stdcell.spice"]
+def header(title, corner, netlists):
+    """Models, cells and conditions ahead of a bench body."""
+    lines = [f"* {title}", f".lib cornerMOSlv.lib {corner.model}", ".include sg13g2_stdcell.spice"]
     lines += [f".include \"{path}\"" for path in netlists]
-    if seed is not None:
-        lines.append(f".option seed={seed}")
     lines += [f".temp {corner.temperature:g}", f".param vdd={corner.supply:g}"]
     return "\n".join(lines) + "\n"
 
@@ -258,9 +266,212 @@ def measured(log, cell):
     return spice.read_measures(log, names)
 
 
+# signoff's samples
+
+@dataclasses.dataclass(frozen=True)
+class SignoffBench:
+    name: str
+    deck: pathlib.Path
+    rows: tuple
+
+
+@dataclasses.dataclass
+class SignoffRun:
+    folder: pathlib.Path
+    version: str
+    verdict: str
+    spec_status: str
+    rows: dict
+    ngspice: str
+    results: dict
+
+
+def shown(path):
+    """A path inside the repository relative to it, any other whole."""
+    path = pathlib.Path(path).resolve()
+    return str(path.relative_to(spice.REPOSITORY)) if path.is_relative_to(spice.REPOSITORY) else str(path)
+
+
+def configuration_tables(path):
+    """The tables of a signoff configuration and of the files that it includes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise WindowError(f"no signoff configuration at {path}")
+    try:
+        table = tomllib.loads(path.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as error:
+        raise WindowError(f"{path} is not TOML: {error}") from None
+    included = table.get("include", [])
+    found = [table]
+    for name in [included] if isinstance(included, str) else included:
+        found += configuration_tables(spice.REPOSITORY / name)
+    return found
+
+
+def signoff_benches(cells, configuration=CONFIGURATION):
+    """The [[bench]] that runs each cell's committed window bench, with the names of the [[spec]] rows on it."""
+    tables = configuration_tables(configuration)
+    entries = [entry for table in tables for entry in table.get("bench", [])]
+    rows = [row for table in tables for row in table.get("spec", [])]
+    found = {}
+    for cell in cells:
+        path = DECKS / f"{cell}.sp"
+        if not path.is_file():
+            raise WindowError(f"no committed window bench {shown(path)}; write it with python -m reaxt.study.window --decks")
+        named = [entry.get("name") for entry in entries
+                 if "deck" in entry and (spice.REPOSITORY / entry["deck"]).resolve() == path.resolve()]
+        if len(named) != 1:
+            raise WindowError(f"{configuration} has {len(named)} [[bench]] entries with the deck {shown(path)}, not 1")
+        name = named[0]
+        on_bench = tuple(row["name"] for row in rows if str(row.get("figure", "")).startswith(f"{name}."))
+        if not on_bench:
+            raise WindowError(f"{configuration} has no [[spec]] row on the bench {name}")
+        found[cell] = SignoffBench(name, path, on_bench)
+    return found
+
+
+def read_report(folder, benches):
+    """Signoff's version, verdict, spec status and the status of each window row, from report.json."""
+    path = folder / "report.json"
+    if not path.is_file():
+        raise WindowError(f"no report.json in {folder}; run signoff run signoff/reaxt.toml first")
+    try:
+        report_table = json.loads(path.read_text(encoding="utf-8"))
+    except json.JSONDecodeError as error:
+        raise WindowError(f"{path} is not JSON: {error}") from None
+    checks = report_table.get("checks", {})
+    verdict = report_table.get("verdict", "none")
+    if "spec" in report_table.get("not_run", []) or "spec" not in checks or checks["spec"].get("status") == "n/a":
+        raise WindowError(f"{path} says that the spec check did not run (verdict {verdict}); "
+                          f"the window samples need a full signoff run")
+    items = {item.get("name"): item for item in checks["spec"].get("items", [])}
+    if items.get("run", {}).get("status") == "error":
+        raise WindowError(f"{path}: the spec check could not run: {items['run'].get('text', '')}")
+    rows = {}
+    for entry in benches.values():
+        for row in entry.rows:
+            if row not in items:
+                raise WindowError(f"{path} has no spec item {row}, so signoff did not judge that row")
+            if items[row].get("status") == "error":
+                raise WindowError(f"{path}: signoff could not run the row {row}: {items[row].get('text', '')}")
+            rows[row] = items[row].get("status", "none") + " (open)" * ("pending" in items[row])
+    return report_table.get("version", "of unknown version"), verdict, checks["spec"].get("status", "none"), rows
+
+
+def bench_lines(text):
+    """A deck's lines as signoff runs them: no title, comments, blank lines or .end."""
+    lines = [line.strip() for line in text.split("\n")[1:]]
+    return [line for line in lines if line and not line.startswith("*") and line.lower() != ".end"]
+
+
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
+    return match.group(0).strip() if match else None
+
+
+def check_deck(folder, cell, corner_name, seed, wanted):
+    """Refuse a sample whose run.sp is not the committed bench at this corner and seed."""
+    path = folder / "run.sp"
+    if not path.is_file():
+        raise WindowError(f"no run.sp in {folder}")
+    text = path.read_text(encoding="utf-8", errors="replace")
+
+    # seed and corner
+    seeds = SEED.findall(text)
+    if seeds != [str(seed)]:
+        raise WindowError(f"{path} runs at seed {', '.join(seeds) or 'none'}, not at seed {seed}")
+    corner = bench.CORNERS[corner_name]
+    models, temperatures, supplies = MOS_MODELS.findall(text), TEMPERATURE.findall(text), SUPPLY.findall(text)
+    try:
+        right = (models == [f"{corner.model}_mismatch"] and [float(value) for value in temperatures] == [corner.temperature]
+                 and bool(supplies) and all(float(value) == corner.supply for value in supplies))
+    except ValueError:
+        right = False
+    if not right:
+        raise WindowError(f"{path} runs at models {', '.join(models) or 'none'}, {', '.join(temperatures) or 'no'} C "
+                          f"and vdd {', '.join(supplies) or 'none'}, not at {corner.describe()} with mismatch")
+
+    # bench body
+    lines = [line.strip() for line in text.split("\n")]
+    if ".include cells.spice" not in lines:
+        raise WindowError(f"{path} does not include cells.spice")
+    start = lines.index(".include cells.spice") + 1
+    if lines[start:start + len(wanted)] != wanted:
+        raise WindowError(f"{path} does not run the committed bench {shown(DECKS / f'{cell}.sp')}")
+    rest = [line for line in lines[start + len(wanted):] if line]
+    if not rest or rest[-1].lower() != ".end" or not all(line.lower().startswith(".param ") for line in rest[:-1]):
+        raise WindowError(f"{path} holds more than the committed bench {shown(DECKS / f'{cell}.sp')} and parameters")
+
+    # netlists
+    cells_path = folder / "cells.spice"
+    netlist = cells_path.read_text(encoding="utf-8", errors="replace") if cells_path.is_file() else ""
+    for name in (cell, INVERTER):
+        own = subcircuit(extracted(name).read_text(encoding="utf-8"), name)
+        if subcircuit(netlist, name) != own:
+            raise WindowError(f"{cells_path} does not hold the netlist of {name} in {extracted(name)}")
+
+
+def read_sample(folder, cell):
+    """The figures of one sample's log, refusing a log with an ngspice error or a value that is no number."""
+    path = folder / "run.log"
+    if not path.is_file():
+        raise WindowError(f"no run.log in {folder}")
+    text = path.read_text(encoding="utf-8", errors="replace")
+
+    # Signoff's header includes the kit's cells before its own cells.spice, which repeats them from layout. ngspice keeps
+    # the first definition, the kit's, as the study's nominal runs do, so only these warnings are let through.
+    failure = spice.first_failure(KIT_REDEFINED.sub("", text))
+    if failure:
+        raise WindowError(f"ngspice failed in {path}: {failure}")
+    values = measured(path, cell)
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise WindowError(f"measure {name} is not a number in {path}: {value}")
+    return values, set(spice.VERSION.findall(text))
+
+
+def read_signoff(folder, cells, samples, configuration=CONFIGURATION):
+    """Every mismatch sample of the cells' window benches from a full signoff run, checked against the committed benches."""
+    folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise WindowError(f"no signoff folder {folder}; run signoff run signoff/reaxt.toml first")
+    benches = signoff_benches(cells, configuration)
+    version, verdict, spec_status, rows = read_report(folder, benches)
+    results, versions = {}, set()
+    for cell, entry in benches.items():
+        bench_folder = folder / "spec" / entry.name
+        wanted_lines = bench_lines(entry.deck.read_text(encoding="utf-8"))
+        if not bench_folder.is_dir():
+            raise WindowError(f"no folder {bench_folder}, so signoff did not run the bench {entry.name}")
+        wanted = {f"{corner}_sample_{seed}" for corner in SAMPLED_CORNERS for seed in range(1, samples + 1)}
+        present = {path.name for path in bench_folder.iterdir() if path.is_dir()}
+
+        # Refuse other samples and corners, so that the figures are exactly the study's seeds 1 to N at tt and ss.
+        if present - wanted:
+            raise WindowError(f"{bench_folder} holds {report.listing(sorted(present - wanted))}, which the study does not "
+                              f"expect: exactly seeds 1 to {samples} at {report.listing(SAMPLED_CORNERS)}")
+        for corner_name in SAMPLED_CORNERS:
+            missing = [f"{corner_name}_sample_{seed}" for seed in range(1, samples + 1)
+                       if f"{corner_name}_sample_{seed}" not in present]
+            if missing:
+                raise WindowError(f"{bench_folder} holds {samples - len(missing)} of the {samples} samples at {corner_name} "
+                                  f"that the study wants: {report.listing(missing)} missing")
+
+        for corner_name in SAMPLED_CORNERS:
+            for seed in range(1, samples + 1):
+                sample = bench_folder / f"{corner_name}_sample_{seed}"
+                check_deck(sample, cell, corner_name, seed, wanted_lines)
+                results[(cell, corner_name, seed)], found = read_sample(sample, cell)
+                versions |= found
+    if len(versions) > 1:
+        raise WindowError(f"the sample logs in {folder} name more than one ngspice: {report.listing(sorted(versions))}")
+    return SignoffRun(folder, version, verdict, spec_status, rows, versions.pop() if versions else None, results)
+
+
 # runs
 
-def jobs(cells, samples, root):
+def nominal_jobs(cells, root):
+    """One run of each cell's bench at each nominal corner, which signoff does not run."""
     planned = []
     for cell in cells:
         netlists = [extracted(cell), extracted(INVERTER)]
@@ -269,16 +480,11 @@ def jobs(cells, samples, root):
             corner = bench.CORNERS[corner_name]
             title = f"REAXT window of {cell} at {corner.describe()}, nominal"
             planned.append(((cell, corner_name, None), header(title, corner, netlists) + text))
-        for corner_name in SAMPLED_CORNERS:
-            corner = bench.CORNERS[corner_name]
-            for seed in range(1, samples + 1):
-                title = f"REAXT window of {cell} at {corner.describe()}, mismatch seed {seed}"
-                planned.append(((cell, corner_name, seed), header(title, corner, netlists, seed) + text))
-    return planned, [(text, "_".join(str(part) for part in key if part is not None), root) for key, text in planned]
+    return planned, [(text, f"{cell}_{corner_name}", root) for (cell, corner_name, _), text in planned]
 
 
-def run_window(cells, samples, workers, root=RESULTS):
-    planned, work = jobs(cells, samples, root)
+def run_nominal(cells, workers, root=RESULTS):
+    planned, work = nominal_jobs(cells, root)
     runs = spice.run_pool(work, workers)
     results = {}
     for (key, _), run in zip(planned, runs):
@@ -326,16 +532,40 @@ def nanoamperes(supply_current):
     return f"{value:.0f}" if abs(value) >= 100 else f"{value:.3g}"
 
 
-def document(results, inverter, weak, cells, samples, command, version):
+def statuses(rows):
+    """The status of each window row in signoff's report, in a few words."""
+    groups = {}
+    for row, status in rows.items():
+        groups.setdefault(status, []).append(row)
+    if len(groups) == 1:
+        return f"{next(iter(groups))} for all {len(rows)} window rows"
+    return report.listing([f"{status} for {report.rows(names)}" for status, names in groups.items()])
+
+
+def document(results, inverter, weak, cells, samples, command, version, signoff_run):
     blocks = ["# Window of the restoring inverter under mismatch"]
     blocks.append(
-        f"Run `{command}` with {version} on the netlists that `signoff extract` writes. Each XNOR adder drives "
+        f"Run `{command}` after a full `signoff run signoff/reaxt.toml`. Each XNOR adder drives "
         f"{INVERTER} and four `sg13g2_inv_1` on every output, from kit buffers, through only the transitions that "
         f"set the window in the schematic walk at 1 us. Each level is read 1 us after its transition, and the trip "
-        f"point is found on the same sample's inverter by shifting its input through a series source. "
-        f"The mismatch runs take {samples} samples at each of {report.listing(SAMPLED_CORNERS)}, with seeds 1 to "
-        f"{samples} of the kit's mismatch models, and a nominal run at each of {report.listing(NOMINAL_CORNERS)}. "
-        f"The command prints the core-seconds of its runs.")
+        f"point is found on the same sample's inverter by shifting its input through a series source.")
+    blocks.append(
+        f"The mismatch figures are read from signoff's run, and the study simulates only what signoff does not run. "
+        f"Signoff's spec check runs the committed benches `benches/window/CELL.sp` with {samples} samples at each of "
+        f"{report.listing(SAMPLED_CORNERS)}, with seeds 1 to {samples} of the kit's mismatch models, on the netlists "
+        f"extracted from the layouts. The study runs the same benches once without mismatch at each of "
+        f"{report.listing(NOMINAL_CORNERS)} on the netlists that `signoff extract` writes, and then the restoring "
+        f"inverter at each of these corners. The command prints the core-seconds of its own runs.")
+    logs = f"whose sample logs name {signoff_run.ngspice}" if signoff_run.ngspice else \
+        "whose sample logs do not name ngspice's version"
+    source = f"read from the run of signoff {signoff_run.version} in `{shown(signoff_run.folder)}`, {logs}"
+    simulated = f"simulated by this command with {version}"
+    blocks.append(report.table(["Table", "Source"], [["Restoring inverter, nominal", simulated],
+                                                     ["Margins under mismatch", source],
+                                                     ["Nominal margins", simulated]]))
+    blocks.append(
+        f"Signoff's report gives the verdict {signoff_run.verdict} and the status {signoff_run.spec_status} for the "
+        f"spec check, with {statuses(signoff_run.rows)}.")
 
     # inverter
     rows, levels = [], []
@@ -394,10 +624,12 @@ def document(results, inverter, weak, cells, samples, command, version):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m reaxt.study.window")
+    parser = argparse.ArgumentParser(prog="python -m reaxt.study.window", allow_abbrev=False)
     parser.add_argument("--decks", action="store_true", help="write the window benches to benches/window and stop")
     parser.add_argument("--workers", type=int, default=spice.DEFAULT_WORKERS)
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF,
+                        help="the folder of a full signoff run, whose window samples are read")
     parser.add_argument("--cells", nargs="*", default=sorted(SEQUENCES))
     args = parser.parse_args(argv)
     try:
@@ -411,21 +643,33 @@ def main(argv=None):
         if args.samples < 2:
             raise WindowError("the window needs at least 2 samples for a sigma")
 
+        # signoff's samples
         start = time.monotonic()
-        print(f"window: {len(args.cells)} cells, {args.samples} samples at {', '.join(SAMPLED_CORNERS)}, "
-              f"{args.workers} workers")
-        results, seconds, version = run_window(args.cells, args.samples, args.workers)
+        print(f"window: reading {args.samples} samples at {', '.join(SAMPLED_CORNERS)} of {len(args.cells)} cells "
+              f"from {args.signoff}")
+        signoff_run = read_signoff(args.signoff, args.cells, args.samples)
+        print(f"window: read {len(signoff_run.results)} samples of signoff {signoff_run.version}, "
+              f"verdict {signoff_run.verdict}")
+
+        # own runs
+        print(f"window: simulating {len(args.cells) * len(NOMINAL_CORNERS)} nominal runs on {args.workers} workers")
+        results, seconds, version = run_nominal(args.cells, args.workers)
         weak = weakest_levels(results, args.cells)
+        print(f"window: simulating {len(NOMINAL_CORNERS)} inverter runs")
         inverter, extra = run_inverter(weak, args.workers)
         seconds += extra
+
         command = report.command_line("reaxt.study.window", ["--workers", str(args.workers),
-                                                             "--samples", str(args.samples)])
-        blocks = document(results, inverter, weak, args.cells, args.samples, command, version)
+                                                             "--samples", str(args.samples),
+                                                             "--signoff", shown(args.signoff)])
+        blocks = document({**results, **signoff_run.results}, inverter, weak, args.cells, args.samples, command,
+                          version, signoff_run)
         report.write(DOCUMENT, command, blocks)
-        print(f"window: wrote {DOCUMENT} after {time.monotonic() - start:.0f} s, {seconds:.0f} core-seconds")
+        print(f"window: wrote {DOCUMENT} after {time.monotonic() - start:.0f} s; its own runs took "
+              f"{seconds:.0f} core-seconds")
     except (WindowError, spice.SpiceError, truth.TruthError) as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return 2
     return 0
 
 

@@ -16,9 +16,9 @@ REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Ev
 
 Every cell listed is drawn and passes signoff's drc, abutment, lvs, pex, lef and original checks, every cell with logic passes its logic check at tt and ss, and the Liberty of every cell passes the liberty and arcs checks at tt and ss (`signoff run signoff/reaxt.toml`). The XNOR-based adders pass their levels through pass devices, so their outputs do not reach the rails. They are read 1 us after each input change through `reaxt_rinv_1`, whose trip point lies between their weakest passed levels, and they have no operating point at cold ss. A row is 3.78 um high, and a site 0.48 um wide.
 
-The adders take the paper's pin names X, Y and Cin. AXA1 has no Sum pin, because a schematic cannot short two ports without an element, so its Sum is wired to the Cin net in the block. The datasheet of each cell is in `doc/`, and the study of the adders' truth tables, error distances and settling at three corners is in `doc/study/`.
+The adders take the paper's pin names X, Y and Cin. AXA1 has no Sum pin, because a schematic cannot short two ports without an element, so its Sum is wired to the Cin net in the block. The datasheet of each cell is in `doc/`, and the study of the adders' energy, levels, Cout delay, leakage, truth tables, error distances and settling beside `kitfa` at three corners is in `doc/study/`.
 
-The kit has no full-adder cell in this release, so the kit reference adder `kitfa` used by the study is a fixed netlist of kit cells: two `sg13g2_xor2_1` and one `sg13g2_mux2_1` (P = X xor Y, Sum = P xor Cin, Cout = P ? Cin : X).
+The kit has no full-adder cell in this release, so the kit reference adder `kitfa` used by the study is a small layout of the project's own, drawn from `reference/kitfa/`. It places two `sg13g2_xor2_1` and one `sg13g2_mux2_1` of the kit's GDS by reference and wires them in Metal1 and Metal2 (P = X xor Y, Sum = P xor Cin, Cout = P ? Cin : X), and it is extracted with its wiring as the REAXT cells are.
 
 ## What you need
 
@@ -26,7 +26,7 @@ The kit has no full-adder cell in this release, so the kit reference adder `kitf
 |---|---|
 | `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is on the list of open items. |
 | IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) | Layout rules document, layer map, LEF, cell GDS, device models |
-| Python 3.11 | The `reaxt` package, installed by `make` into `.venv` with gdstk, NumPy and pytest |
+| Python 3.11 | The `reaxt` package, installed by `make` into `.venv` with gdstk, NumPy, matplotlib (one pinned version, for the study's plots) and pytest |
 | `pdftotext` (Debian's `poppler-utils`) | Reading the layout rules document; `make` installs it when it is missing |
 | ngspice, Magic, KLayout | Simulation, extraction and the kit's DRC (the last two through `signoff`), and the shuttle core's floorplan picture |
 | OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), with OpenROAD and Yosys | Placing and routing the shuttle core on the `ihp-sg13g2` platform |
@@ -48,7 +48,9 @@ Other targets are available while you work:
 | Target | Does |
 |---|---|
 | `make rules` | Regenerates `rules/sg13g2_layout_rules.csv` from the kit's SG13G2 Layout Rules document |
-| `make cells` | Draws `build/gds`, `build/lef` and `build/trace` for every cell |
+| `make cells` | Draws `build/gds`, `build/lef` and `build/trace` for every cell, and `kitfa`'s GDS into `build/reference` |
+| `make kitfa` | Draws `kitfa` and extracts it with `signoff extract signoff/kitfa.toml kitfa` into `build/extracted/kitfa.spice` |
+| `make kitfa-check` | Runs signoff's drc, lvs, pex, original and logic checks on `kitfa` (a partial run, because `kitfa` has no LEF or Liberty) |
 | `make trace CELL=name` | Draws one cell and fails on any edge that names no rule, kit constant or design parameter |
 | `make update-views` | Copies the rebuilt LEF, Liberty and Verilog over the committed views after a change, and rewrites the timing sections of the datasheets |
 | `make characterise` | Extracts the logic cells with `signoff extract` and characterises them into `build/lib/tt` and `build/lib/ss`, printing the core-seconds of each cell and corner |
@@ -57,7 +59,8 @@ Other targets are available while you work:
 | `make paths` | Times chains of two adders between kit flip-flops with OpenSTA on the committed Liberty and simulates them in ngspice, and regenerates `doc/timing_paths.md`; a chain that disagrees by more than 10 % needs its row in `signoff/pending` |
 | `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
 | `make block` | Places and routes the shuttle core from `block/` into `build/block/`, checks its domains, renders `build/block/floorplan.png` and regenerates the tables of `doc/shuttle.md` |
-| `make study` | Walks the schematics and the extracted netlists of all four adders at tt, ss and cold ss, runs the restoring inverter's mismatch window, and regenerates `doc/study` |
+| `make study` | Walks the schematics of all four adders, runs the study benches of the four adders and `kitfa` on their extracted netlists at tt, ss and cold ss with vectors held 20 ns and 1 us, reads the restoring inverter's mismatch window from signoff's run, checks each kind of figure a second way, and regenerates `doc/study` and the study sections of the datasheets. Run the whole of `make signoff` first |
+| `make test-energy` | Runs the energy report's tests, which the planted fault `energy_worst_minimum` must fail |
 | `make deck-rules` | Compares the rule table with the values that the kit's KLayout DRC deck reads, into `rules/deck_comparison.md` |
 | `make signoff` | Runs `signoff run signoff/reaxt.toml` |
 | `make pending` | Prints the open items |
@@ -76,11 +79,12 @@ Every figure that is not met yet, and every cell, row and fault of the plan that
 |---|---|
 | `rules/` | The generated rule table |
 | `cells/NAME/` | Hand-written schematic `NAME.spice` and layout description `layout.py` |
+| `reference/kitfa/` | The kit reference adder's schematic, layout description and Verilog model |
 | `reaxt/` | Python package: rules, traced geometry, drawing, LEF, extraction, characterisation, study |
 | `lef/`, `lib/`, `verilog/` | Committed LEF, Liberty and Verilog views, equal to the rebuilt ones, and `lib/characterise.toml`, the characteriser's libraries, thresholds and grids |
 | `benches/` | ngspice benches of the specification and the study |
 | `block/` | Shuttle core: RTL, testbench, constraints, ORFS configuration and the flow's floorplan, tap, grid and fill scripts |
-| `signoff/` | `reaxt.toml`, the locked `reaxt.limits.toml` and `pending` |
+| `signoff/` | `reaxt.toml`, `kitfa.toml` (the kit reference adder's extraction and checks), the locked `reaxt.limits.toml` and `pending` |
 | `tests/` | pytest suites, `tests/cases` (inputs written here), `tests/fixtures` (taken from elsewhere), `tests/faults` (planted faults) |
 | `doc/` | Datasheets, the study and `design_review.rst` |
 

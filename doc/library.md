@@ -36,7 +36,7 @@ The reduced-swing cells state the levels that their outputs reach at 1 us (`leve
 |---|---|---|---|---|
 | tt | tt | 1.2 V | 25 C | sign-off |
 | ss | ss | 1.08 V | 125 C | sign-off, worst resistors and capacitors |
-| ss_cold | ss | 1.08 V | -40 C | study (schematic and extracted walks, nominal window run) |
+| ss_cold | ss | 1.08 V | -40 C | study (schematic walk, study benches, nominal window run) |
 
 ## Liberty
 
@@ -106,6 +106,7 @@ Because the reduced-swing outputs creep towards their levels, their delays, slew
 
 These parts are on the list of open items, and the rules below hold for them when they are built.
 
-- **Energy per transition.** The study benches must put the input buffers on a supply of their own and count its energy, less that of the same buffers unloaded on the same transitions, in place of V times I at the input pins, for `kitfa` too. V times I at a pin integrates to +C V^2 / 2 on a rising edge and -C V^2 / 2 on a falling one, so over the cyclic 64 transitions it sums to zero while the buffer's supply spends C V^2 per cycle. The demonstration in `doc/study/README.md` shows this on 5 fF.
 - **Slot supplies on the shuttle.** Each adder slot gets its own placement region and its own VDD net, with rail and NWell gaps to the neighbouring slots and rows, and no fill cell across a gap, because fill and tap cells carry the rails and wells and would join every slot supply into one net. The block's LVS netlist keeps these nets apart.
 - **Settling of the restored adders.** Each restored adder must read all 64 transitions correctly after its restoring stage within the 20 ns vector period, less the capture register's clock-to-output delay and setup time, at tt and at ss. This becomes a specification row when the restored variants are drawn.
+- **Supplies of the die.** The core supply alone comes in on `sg13g2_IOPadVdd`, because that pad drives the pad ring's own `vdd` bus, which the ring joins to the core supply. Each slot's and each oscillator's supply comes in on its own `sg13g2_IOPadAnalog`, whose `pad` pin reaches the core edge as a port of its own, so that each can be measured apart from the core.
+- **Adder map.** Yosys has no half-adder cell type, and `extract_fa` writes a half adder as a `$fa` with one input tied to 0. The map must test each input's `_TECHMAP_CONSTVAL_` and place `reaxt_ha_1` where one input is constant 0, and it must connect every pin explicitly, because the `$fa` outputs are named X and Y like REAXT's inputs, and a map that connects pins by matching names joins outputs to inputs.

@@ -1,6 +1,6 @@
 # Study of the REAXT adders
 
-The study walks the four REAXT adders through every ordered pair of input vectors, first as transistor-level schematics and then as the netlists extracted from their layouts. It recomputes their truth tables and total error distances, finds the transitions that do not reach a valid level in time, states the weakest levels that the restoring inverter must tell apart, and places that inverter's trip point under mismatch.
+The study measures the four REAXT adders beside `kitfa`, a full adder made of the kit's own cells. It walks every adder through every ordered pair of input vectors, first as a transistor-level schematic and then as the netlist extracted from its layout, with kit buffers driving it, the restoring inverter and kit inverters loading it, and each of these on a supply of its own. From the same waveforms it reads the energy of every transition, the level of every output, the Cout delay and, at the operating point of every input state, the leakage. It also recomputes the truth tables and total error distances, and places the restoring inverter's trip point under mismatch.
 
 ## Cells
 
@@ -12,10 +12,19 @@ The circuits are reconstructed from the text, the equations and Table 1 of "Appr
 | `reaxt_axa1_1` | AXA1 | Cin | (X xor Y) ? NOT Cin : X | 8 | X Y Cin Cout VDD VSS |
 | `reaxt_axa2_1` | AXA2 | XNOR(X, Y) | XNOR(X, Y) ? X : Cin | 6 | X Y Cin Sum Cout VDD VSS |
 | `reaxt_axa3_1` | AXA3 | XNOR(X, Y) AND Cin | XNOR(X, Y) ? X : Cin | 8 | X Y Cin Sum Cout VDD VSS |
+| `kitfa` | kit reference | X xor Y xor Cin | (X xor Y) ? Cin : X | 32 | X Y Cin Sum Cout VDD VSS |
 
-In the three XNOR-based cells, an inverter makes XB from X, and the 4-transistor XNOR is an NMOS gated by Y that passes X and a PMOS gated by Y that passes XB. The carry multiplexer is an NMOS gated by the XNOR output that passes X and a PMOS gated by it that passes Cin. The accurate adder forms Sum with a second XNOR of the same kind, selected by Cin between the XNOR output and its inverse. AXA2 uses the XNOR output itself as Sum. AXA3 forms Sum with an NMOS gated by the XNOR output that passes Cin and a PMOS gated by it that passes VSS. AXA1 has no Sum pin, because its Sum is the Cin net, and the benches read its Sum there.
+In the three XNOR-based cells, an inverter makes XB from X, and the 4-transistor XNOR is an NMOS gated by Y that passes X and a PMOS gated by Y that passes XB. The carry multiplexer is an NMOS gated by the XNOR output that passes X and a PMOS gated by it that passes Cin. The accurate adder forms Sum with a second XNOR of the same kind, selected by Cin between the XNOR output and its inverse. AXA2 uses the XNOR output itself as Sum. AXA3 forms Sum with an NMOS gated by the XNOR output that passes Cin and a PMOS gated by it that passes VSS. AXA1 has no Sum pin, because its Sum is the Cin net, and the benches read its Sum there. The loads on AXA1's Sum therefore sit on the Cin pin, and their charge is paid by the Cin driver.
 
-## Benches
+The outputs of fa10, AXA2 and AXA3 pass through pass devices and do not reach the rails, so each of them is read through `reaxt_rinv_1`. AXA1's Cout and every output of `kitfa` swing from rail to rail.
+
+## Kit reference adder
+
+`kitfa` is a layout of its own, drawn by `python -m reaxt.reference` from `reference/kitfa/layout.py` into `build/reference/kitfa.gds`. Its top cell places two `sg13g2_xor2_1` and one `sg13g2_mux2_1` of the kit's cell GDS by reference, abutted in one row, so that the three kit cells share their rails and keep their own names and shapes. P runs in Metal1 from the first XOR's output to the second XOR's A pin, and in Metal2 on to the multiplexer's S pin. X runs in Metal2 from the first XOR's A pin to the multiplexer's A0 pin, and Cin runs in Metal2 from the second XOR's B pin to A1. The wire widths, spacings and via enclosures come from the rule table, and the pin positions from the kit's cell LEF. The row is 12.48 um by 3.78 um (47.17 um2), and its schematic is `reference/kitfa/kitfa.spice`.
+
+`make kitfa` draws it and runs `signoff extract signoff/kitfa.toml kitfa`, which extracts it as the REAXT cells are extracted, matches it with its schematic and writes `build/extracted/kitfa.spice`. In the run that added it (signoff 1.6c), that netlist held 14.46 fF of wiring capacitance, of which 3.65 fF touches P and 3.45 fF touches X. These figures include the kit cells' own inner wiring, as the REAXT cells' figures include theirs. `make kitfa-check` runs signoff's drc, lvs, pex, original and logic checks on `kitfa`. This is a partial run, because `kitfa` has no LEF and no Liberty, and CI runs it before the study.
+
+## Schematic walk
 
 Ideal PWL sources drive three kit `sg13g2_buf_1` buffers on their own supply, and each buffer reaches its cell pin through a 0 V source (`VPX`, `VPY`, `VPCIN`), so that the pin current can be measured. Each output (the Cin net for AXA1's Sum) drives four `sg13g2_inv_1` loads on a third supply. The deck template is `benches/study/walk.sp`.
 
@@ -31,15 +40,103 @@ A transition reaches a valid level at a read time when the first load inverter's
 
 Every ngspice run goes through `reaxt/spice.py`. It runs the deck in its own folder under `build/` with a copy of the kit's `.spiceinit`, sets `PDK=ihp-sg13g2` and one thread itself, and fails on a non-zero exit, on any printed error, on a failed measure and on an ignored netlist line. Every deck carries a step limit (`stop after N` time points), and a run that reaches it fails.
 
+The walk and the study benches integrate with Gear's method at a relative tolerance of 1e-5 and a step ceiling of 10 ns, or a twentieth of the vector period where that is shorter. The trapezoidal rule rings in the supply currents at large steps, and it moved levels. In a 1 us walk of fa10 at tt, no level lies more than 5 mV from a run at a tolerance of 1e-6 and a 0.2 ns ceiling, where the trapezoidal rule at a 1 ns step was up to 48 mV off. In a 6 us stretch of fa10's study bench at tt, every energy lies within 1 % of a run at a 0.1 ns ceiling.
+
+## Study benches
+
+Each study bench takes one cell's extracted netlist through the same cyclic sequence, once, at one corner and one vector period (20 ns or 1 us). The deck template is `benches/study/transitions.sp`, and `python -m reaxt.study.results` writes one deck for each of the 5 cells, 3 corners and 2 periods.
+
+| Part | Supply | Holds |
+|---|---|---|
+| Cell | `VDD` | the netlist that `signoff extract` writes (`build/extracted/CELL.spice`) |
+| Drivers | `VDDB` | three kit `sg13g2_buf_1`, each reaching its pin through a 0 V source |
+| Unloaded drivers | `VDDU` | three more `sg13g2_buf_1` driven by the same sources, with nothing on their outputs |
+| Load | `VDDL` | `reaxt_rinv_1` on every reduced-swing output, and four `sg13g2_inv_1` on every full-swing output or restoring stage |
+
+The bench writes the pins, the outputs, the restoring stages' outputs and the current of every supply and pin source with `wrdata`, and `reaxt/study/waveform.py` reads that file. A file that is empty, holds a value that is not a number, a row of the wrong length or a time that does not rise, or lacks a vector, stops the study with a plain message.
+
+| Figure | Definition |
+|---|---|
+| Energy per transition | For each of the 64 transitions, the energy drawn from each supply over the period that starts at the transition's source edge: the cell's (`VDD`), the drivers' (`VDDB` less `VDDU`), the load's (`VDDL`, which carries the restoring stages' crowbar current) and their total. The mean and the worst case (the greatest) of each are reported. |
+| Output swing | Every output's level at the end of the period, at the adder's pin and after the restoring stage, with the lowest high and the highest low |
+| Cout delay | From the 50 % crossing of the last input pin that changes to Cout's last 50 % crossing in the period, at the pin and after the restoring stage, for every transition in which Cout changes. The mean and the worst of rises and of falls are reported, and every transition whose Cout does not end on the right side of 50 %, or ends there without crossing, is listed with its reason. |
+| Leakage | At the DC operating point of each of the 8 input states, the cell's supply power plus V times I at each input pin, with the load supply's current beside it. The mean and the greatest are reported. |
+
+The energy report (`reaxt/study/energy.py`) checks that its table holds each of the 64 transitions of the walk exactly once, and its worst case is the greatest energy, the first in the walk's order on a tie. A copy with the worst case taken as the least is the planted fault `energy_worst_minimum`, which signoff's faults check holds to `tests/test_energy.py`.
+
+The leakage deck holds 8 copies of the bench, one for each input state, each with its own cell and load supplies, and takes one operating point.
+
+### Second readings
+
+`python -m reaxt.study.crosscheck` reads each kind of figure a second way after the benches have run, writes `doc/study/crosscheck.md` and fails when one differs by more than its limit.
+
+| Figure | Second reading | Limit |
+|---|---|---|
+| Energy | The same bench with `benches/study/energy_probe.spice` in the adder's place, a kit buffer from X that charges 200 fF and four `sg13g2_inv_1` on Cout, against C V^2 with the inverters' input capacitance from the kit's typical Liberty. The fall of X must draw less than 10 % of C V^2 from the cell supply. | 10 % |
+| Level | `benches/study/axa2_two_step.sp`, AXA2 stepped alone from 101 through 010 to 110 with its restoring stages, read by ngspice's own measure at the end of the period, against the bench's levels after 010 to 110 at 1 us | 20 mV |
+| Leakage | The transient's power into `kitfa` at the end of each self-transition's 1 us period, against the operating point of the same state | 20 % |
+| Cout delay | `benches/study/axa1_lone_walk.sp`, AXA1 stepped alone through 111, 010, 010, 011 and 010 at 20 ns with the bench's drivers and loads, read by ngspice's own trig and targ measures, against the bench's delays after 010 to 011 (a fall) and 011 to 010 (a rise) | 10 % |
+
+The pin energy check below (`python -m reaxt.study.pin_energy`) reads the drivers' energy a second way, on a 5 fF capacitor. The Cout delay is also set beside the tt Liberty of AXA1 at the bench's Cin slew and load, without a gate, because the Liberty's tables come from straight ramps after the characteriser's own input history.
+
+## Window of the restoring inverter
+
+The window study places `reaxt_rinv_1` against the levels of the three XNOR adders on their extracted netlists, with the kit's mismatch models on every device of the bench, the adder, its restoring inverters and their loads alike. Each adder drives `reaxt_rinv_1` and four `sg13g2_inv_1` on every output from kit buffers, through only the transitions that set the highest low and the lowest high of the schematic walk at 1 us. The bench is generated into `benches/window/CELL.sp` by `python -m reaxt.study.window --decks`, and the signoff configuration's benches `window_fa10`, `window_axa2` and `window_axa3` run exactly these files.
+
+Each run reads every level 1 us after its transition and then finds the trip point of the inverter on that output by shifting the inverter's input through a 0 V series source, so that the level and the trip point come from one sample. It prints the least high margin, the least low margin and whether every read was right.
+
+Every transient runs once. Signoff's spec check runs the mismatch samples, 10 at tt and 10 at ss with seeds 1 to 10, and the study reads their figures from signoff's run folder instead of simulating them again. The study simulates only what signoff does not run: one nominal run of each bench at each of tt, ss and ss_cold, and then `reaxt_rinv_1` beside `sg13g2_inv_1` on the weakest nominal levels at each of these corners. Run it after a full `signoff run`:
+
+```
+signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
+signoff run signoff/reaxt.toml
+python -m reaxt.study.window --signoff build/signoff/reaxt
+```
+
+| Figure | Source |
+|---|---|
+| Mean, sigma and mean less three sigmas of each margin, Cout trip point and readout yield at tt and ss | read from `spec/BENCH/CORNER_sample_N/run.log` in the signoff folder |
+| Weakest passed levels, and the trip point and static current of both inverters | the study's own runs |
+| Nominal margins at tt, ss and ss_cold | the study's own runs |
+
+| Option | Default | Meaning |
+|---|---|---|
+| `--signoff DIR` | `build/signoff/reaxt` | folder of a full signoff run |
+| `--samples N` | 10 | samples wanted at each of tt and ss |
+| `--workers N` | the CPUs this process may use | workers for the study's own runs |
+| `--cells CELL ...` | the three XNOR adders | cells to study |
+
+Signoff names each sample folder by its seed, and with its default seed it draws seeds 1 to N, the seeds that the study used when it ran the samples itself. Signoff's ss corner also selects the kit's worst-case resistor and capacitor models, and the bench holds no kit resistor or capacitor, so its samples run at the study's ss conditions.
+
+Before it simulates, the study checks signoff's run and stops with exit code 2 and a message in any of these cases:
+
+- The signoff folder or its `report.json` is missing, `report.json` says that the spec check did not run, or it has no item for a window row or one that signoff could not run.
+- The bench's folder does not hold exactly the samples 1 to N at tt and ss, or a sample lacks its `run.sp` or `run.log`.
+- A sample's `run.sp` runs another seed, corner or deck than the committed bench at that corner and seed.
+- A sample's `cells.spice` holds another netlist of the adder or of `reaxt_rinv_1` than `build/extracted`, which the study's own runs use.
+- A log holds an ngspice error, lacks a figure, or prints a figure that is not a number.
+
+The document names the signoff folder, signoff's version, its verdict and the status of each window row, and the ngspice version of the study's own runs. Signoff's sample logs do not print the ngspice version. The command prints the core-seconds of its own runs, 126 core-seconds with ngspice-45 in the run of `make study` on 8 workers that the study's results below come from.
+
+`make study` runs it after the schematic walk, and `.ci/run` runs `make study` after `signoff run`.
+
 ## Running the study
+
+`make study` runs the commands below in this order, after `make cells` and `make kitfa`. The window study and the results read signoff's run folder, so run the whole of `signoff run signoff/reaxt.toml` first, as `.ci/run` does.
 
 | Command | Writes |
 |---|---|
-| `python -m reaxt.study.walk --workers 2` | `build/study/walk.json`, `doc/study/walk/CELL_CORNER.md` (all 64 transitions per cell and corner), `doc/study/walk_summary.md` |
+| `signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1` | `build/extracted/CELL.spice` |
+| `python -m reaxt.study.walk` | `build/study/walk.json`, `doc/study/walk/CELL_CORNER.md` (all 64 transitions per cell and corner), `doc/study/walk_summary.md` |
 | `python -m reaxt.study.truth report` | `doc/study/truth_tables.md` from `build/study/walk.json` |
-| `python -m reaxt.study.energy` | `doc/study/pin_energy.md` |
+| `python -m reaxt.study.window --signoff build/signoff/reaxt` | `doc/study/window.md` |
+| `python -m reaxt.study.pin_energy` | `doc/study/pin_energy.md` |
+| `python -m reaxt.study.results --signoff build/signoff/reaxt` | `build/study/benches.json`, `doc/study/results.md`, `doc/study/bench/CELL_CORNER_PERIOD.md` (all 64 transitions of each bench), `doc/study/energy_tt_20ns.svg` and `doc/study/energy_tt_1us.svg`, and the study section of each adder's datasheet |
+| `python -m reaxt.study.crosscheck` | `doc/study/crosscheck.md` |
 
-`make study` runs the three commands in this order, and also the extraction and the extracted walk described in the next section. The 12 walks took 246 and 262 s on 2 workers in two runs (about 490 and 520 core-seconds).
+Every command that runs ngspice takes `--workers N`, by default the number of CPUs that it may use (`nproc`), and prints its core-seconds. No document names the worker count, and every run is single-threaded, so the documents are the same on any count. The results read each REAXT cell's area from the figures of signoff's report, and `kitfa`'s from the sizes of its kit cells in the kit's cell LEF.
+
+The plots keep their text as text and carry no date, creator or version. matplotlib is pinned to one version in `pyproject.toml`, so a regenerated plot equals the committed one byte for byte.
 
 To check one netlist against its cell's truth table, run a timed walk at a single vector time:
 
@@ -49,50 +146,23 @@ python -m reaxt.study.truth check reaxt_axa1_1 --netlist cells/reaxt_axa1_1/reax
 
 The check instantiates the subcircuit by the port names of its `.subckt` line, so an extracted netlist with its ports in another order works. It prints every transition that passes or fails and every mismatching row. It exits with 0 when all 64 transitions read the cell's table through the first load inverter, with 1 on any mismatch and with 2 when it cannot run.
 
-## Walking the extracted netlists
-
-The extracted walk takes the netlist extracted from each adder's layout through the same bench, sequence, corners, vector time and read times as the schematic walk, and compares the two walks. `signoff extract` writes these netlists. Each is flat, keeps the schematic's port order and holds the wiring capacitance.
-
-```
-signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1
-python -m reaxt.study.walk --workers 2
-python -m reaxt.study.walk --workers 2 --extracted
-```
-
-The extraction reads each cell's GDS from `build/gds/`, so build the cells first (`make cells`). Every adder must be listed in the sign-off configuration.
-
-| File | Read or written | Holds |
-|---|---|---|
-| `build/extracted/CELL.spice` | read | the netlist that `signoff extract` writes |
-| `build/study/walk.json` | read | the schematic walk's results |
-| `build/study/walk_extracted.json` | written | every transition of every extracted walk |
-| `doc/study/walk_extracted/CELL_CORNER.md` | written | all 64 transitions per cell and corner, in the form of the schematic walk's tables |
-| `doc/study/walk_extracted.md` | written | the compared levels of both walks and their change |
-
-The comparison covers the levels that the restoring inverter depends on. These are every output level at 1 us that lies further than 10 % of the supply from the rail it should reach in either walk, and the lowest passed high and the highest passed low at each read time. For each of them, the comparison gives both values and the change in mV, and it lists every level that moves by more than 20 mV.
-
-Before it simulates, the walk stops with an error when a cell has no extracted netlist, naming the cell and the `signoff extract` command that writes it, or when the schematic walk's results lack a cell or corner. The comparison fails when a level is present in one walk and missing in the other, or when the two walks differ in ngspice version, vector time or read times.
-
-`make study` runs the extraction first and the extracted walk right after the schematic walk, both walks on `STUDY_WORKERS` workers (2 by default). `signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1` took 2 s, and the 12 extracted walks took 345 s on 2 workers (671 core-seconds) in one run of `python -m reaxt.study.walk --workers 2 --extracted`, all with ngspice-45.
-
-In that run, 73 of the 577 compared levels moved by more than 20 mV, 51 of them in AXA3. The largest changes are AXA3's Cout at ss_cold after 011 to 100 (0.322 V in the schematic walk, 0.525 V extracted) and after 100 to 111 (0.528 V, 0.725 V). The lowest passed high at 1 us moved by at most 14.2 mV in every cell and corner. The highest passed low at 1 us moved by at most 16 mV, except in AXA3 at ss_cold, where it rose from 0.634 V to 0.701 V.
-
-## Window of the restoring inverter
-
-The window study places `reaxt_rinv_1` against the levels of the three XNOR adders on their extracted netlists, with the kit's mismatch models on every device of the bench, the adder, its restoring inverters and their loads alike. Each adder drives `reaxt_rinv_1` and four `sg13g2_inv_1` on every output from kit buffers, through only the transitions that set the highest low and the lowest high of the schematic walk at 1 us. The bench is generated into `benches/window/CELL.sp` by `python -m reaxt.study.window --decks`, and it is the same bench that the signoff configuration's window rows simulate.
-
-```
-signoff extract signoff/reaxt.toml reaxt_fa10_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
-python -m reaxt.study.window --workers 2
-```
-
-Each run reads every level 1 us after its transition and then finds the trip point of the inverter on that output by shifting the inverter's input through a 0 V series source, so that the level and the trip point come from one sample. It prints the least high margin, the least low margin and whether every read was right. The study takes 10 samples at tt and at ss with seeds 1 to 10, and a nominal run at each of the three corners. It writes `doc/study/window.md` with the mean, sigma and mean less three sigmas of each margin, the readout yield, and the nominal trip point and static current of `reaxt_rinv_1` beside those of `sg13g2_inv_1` on the weakest levels. The command prints its core-seconds. One run took 355 s on 2 workers and 705 core-seconds, with ngspice-45.
-
-`make study` runs it after the extracted walk.
-
 ## Results
 
-The figures below come from the runs `python -m reaxt.study.walk --workers 2`, `python -m reaxt.study.truth report` and `python -m reaxt.study.energy`, all with ngspice-45, at the corners named in each table. The generated files hold the full tables.
+The figures below come from one run of `make study` with ngspice-45 on the commit that added the study benches, at the corners named in each table. The generated files hold the full tables.
+
+### The adders beside kitfa
+
+At tt with each vector held 20 ns, the study benches give the figures below (`doc/study/results.md`, which also holds 1 us, ss and cold ss). The ratios divide by `kitfa`'s figure. The Cout delay is read after the restoring stage for fa10, AXA2 and AXA3 and at the pin for AXA1 and `kitfa`, and its worst case is taken over the transitions that settle.
+
+| Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Worst Cout delay (ps) | Ratio | Cout not settled | Lowest high (V) | Highest low (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| `reaxt_fa10_1` | 120 | 2.27 | 384 | 2.96 | 3821 | 12.01 | 8 | 0.474 | 0.722 |
+| `reaxt_axa1_1` | 35.30 | 0.67 | 102 | 0.79 | 1026 | 3.23 | 0 | 1.199 | 0.001 |
+| `reaxt_axa2_1` | 84.27 | 1.59 | 220 | 1.69 | 3807 | 11.96 | 8 | 0.460 | 0.764 |
+| `reaxt_axa3_1` | 75.10 | 1.42 | 316 | 2.43 | 8463 | 26.59 | 6 | 0.480 | 0.715 |
+| `kitfa` | 52.91 | 1.00 | 130 | 1.00 | 318 | 1.00 | 0 | 1.200 | 0.000 |
+
+Only AXA1 costs less energy than `kitfa`, 0.67 of it on average at 20 ns and 0.89 at 1 us. The reduced-swing cells draw little from their own supply (2.3 to 24 fJ on average, against `kitfa`'s 36 fJ), but their passed levels hold `reaxt_rinv_1` between its rails, and the load supply pays that crowbar current: 62 to 86 fJ per transition at 20 ns and 515 to 807 fJ at 1 us. None of them settles every Cout within 20 ns, as the schematic walk already showed. With their two restoring stages, they cover 0.81 to 0.96 of `kitfa`'s area (`doc/study/results.md`, Area).
 
 ### Truth tables and total error distances
 
@@ -120,14 +190,14 @@ Read at 1 us, the walks reproduce every cell's table at tt, except AXA2 (row 110
 |---|---|---|---|---|---|---|
 | `reaxt_fa10_1` | 4 | 0 | 4 | 0 | 27 | 5 |
 | `reaxt_axa1_1` | 0 | 0 | 0 | 0 | 2 | 0 |
-| `reaxt_axa2_1` | 5 | 2 | 4 | 0 | 22 | 5 |
+| `reaxt_axa2_1` | 5 | 2 | 4 | 0 | 21 | 5 |
 | `reaxt_axa3_1` | 10 | 0 | 10 | 0 | 22 | 10 |
 
-In the three XNOR-based cells at tt and ss, Cout is not valid at 20 ns after 010 to 110 and 100 to 110, where a high has passed two NMOS thresholds (0.39 to 0.50 V), and after 111 to 100 and 110 to 100, where a low has passed two PMOS thresholds (0.59 to 0.73 V, and also 101 to 100 for AXA2 at tt). AXA3's Sum fails in the same way after 010, 011, 100 and 101 to 111 (0.43 to 0.51 V), and after 001 and 111 to 101, where its PMOS passes VSS (0.63 to 0.71 V). By 1 us these transitions are valid at tt and ss, except AXA2's Cout into 110 at tt (0.635 V, undecided).
+In the three XNOR-based cells at tt and ss, Cout is not valid at 20 ns after 010 to 110 and 100 to 110, where a high has passed two NMOS thresholds (0.39 to 0.49 V), and after 111 to 100 and 110 to 100, where a low has passed two PMOS thresholds (0.60 to 0.74 V, and also 101 to 100 for AXA2 at tt). AXA3's Sum fails in the same way after 010, 011, 100 and 101 to 111 (0.44 to 0.51 V), and after 001 and 111 to 101, where its PMOS passes VSS (0.63 to 0.71 V). By 1 us these transitions are valid at tt and ss, except AXA2's Cout into 110 at tt (0.635 V, undecided).
 
-At ss_cold, a level that has lost one threshold sits at about 0.55 V (NMOS-passed high) or 0.53 V (PMOS-passed low) at 20 ns, inside the load inverter's undecided band, so 22 to 27 of the 64 transitions of the XNOR-based cells are not valid at 20 ns. After 1 us, Cout is still 0.45 V after 010 to 110 and 0.52 to 0.75 V in row 100 (the 100 to 100 self-transition included), and AXA3's Sum is still 0.35 to 0.45 V into 111.
+At ss_cold, a level that has lost one threshold sits at about 0.55 V (NMOS-passed high) or 0.53 V (PMOS-passed low) at 20 ns, inside the load inverter's undecided band, so 21 to 27 of the 64 transitions of the XNOR-based cells are not valid at 20 ns. After 1 us, Cout is still 0.45 V after 010 to 110 and 0.52 to 0.75 V in row 100 (the 100 to 100 self-transition included), and AXA3's Sum is still 0.35 to 0.45 V into 111.
 
-AXA1 fails only at ss_cold, read at 20 ns, where Cout has not fallen after 010 to 011 (0.82 V) and 111 to 011 (1.08 V). It is valid at 1 us. The single-time check with 20 ns per vector also fails 011 to 011 at ss_cold, because the previous vector was held only 20 ns.
+AXA1 fails only at ss_cold, read at 20 ns, where Cout has not fallen after 010 to 011 (0.81 V) and 111 to 011 (0.71 V). It is valid at 1 us. The single-time check with 20 ns per vector also fails 011 to 011 at ss_cold, because the previous vector was held only 20 ns.
 
 ### Passed levels
 
@@ -135,24 +205,24 @@ The lowest passed high is the lowest voltage of any output that should be high, 
 
 | Cell | Corner | Lowest high at 20 ns (V) | Highest low at 20 ns (V) | Lowest high at 1 us (V) | Highest low at 1 us (V) |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | tt | 0.482 | 0.704 | 0.683 | 0.497 |
-| `reaxt_fa10_1` | ss | 0.420 | 0.638 | 0.678 | 0.372 |
-| `reaxt_fa10_1` | ss_cold | 0.442 | 1.001 | 0.450 | 0.732 |
-| `reaxt_axa1_1` | tt | 1.196 | 0.012 | 1.200 | 0.000 |
-| `reaxt_axa1_1` | ss | 1.073 | 0.013 | 1.080 | 0.000 |
-| `reaxt_axa1_1` | ss_cold | 1.042 | 1.080 | 1.080 | 0.000 |
-| `reaxt_axa2_1` | tt | 0.454 | 0.734 | 0.635 | 0.540 |
-| `reaxt_axa2_1` | ss | 0.386 | 0.673 | 0.632 | 0.407 |
-| `reaxt_axa2_1` | ss_cold | 0.439 | 0.956 | 0.449 | 0.754 |
-| `reaxt_axa3_1` | tt | 0.489 | 0.707 | 0.690 | 0.491 |
-| `reaxt_axa3_1` | ss | 0.431 | 0.637 | 0.685 | 0.366 |
-| `reaxt_axa3_1` | ss_cold | 0.180 | 0.741 | 0.350 | 0.634 |
+| `reaxt_fa10_1` | tt | 0.484 | 0.707 | 0.683 | 0.498 |
+| `reaxt_fa10_1` | ss | 0.421 | 0.635 | 0.678 | 0.372 |
+| `reaxt_fa10_1` | ss_cold | 0.442 | 1.003 | 0.450 | 0.732 |
+| `reaxt_axa1_1` | tt | 1.199 | 0.001 | 1.200 | 0.000 |
+| `reaxt_axa1_1` | ss | 1.079 | 0.001 | 1.080 | 0.000 |
+| `reaxt_axa1_1` | ss_cold | 1.031 | 0.814 | 1.080 | 0.000 |
+| `reaxt_axa2_1` | tt | 0.457 | 0.737 | 0.635 | 0.540 |
+| `reaxt_axa2_1` | ss | 0.389 | 0.671 | 0.633 | 0.406 |
+| `reaxt_axa2_1` | ss_cold | 0.439 | 0.955 | 0.448 | 0.754 |
+| `reaxt_axa3_1` | tt | 0.493 | 0.705 | 0.691 | 0.491 |
+| `reaxt_axa3_1` | ss | 0.435 | 0.634 | 0.685 | 0.366 |
+| `reaxt_axa3_1` | ss_cold | 0.183 | 0.738 | 0.350 | 0.634 |
 
 Where the lowest high lies below the highest low, no trip point separates the levels at that read time. For the XNOR-based cells this is the case at 20 ns at every corner and at ss_cold even at 1 us, and for AXA1 at ss_cold at 20 ns.
 
 ### Pin energy of a driver
 
-The deck `benches/study/pin_energy.sp` drives a 5 fF capacitor from a kit `sg13g2_buf_1` on its own supply through a 0 V source, with one rising and one falling edge at tt (`python -m reaxt.study.energy`, ngspice-45).
+The deck `benches/study/pin_energy.sp` drives a 5 fF capacitor from a kit `sg13g2_buf_1` on its own supply through a 0 V source, with one rising and one falling edge at tt (`python -m reaxt.study.pin_energy`, ngspice-45).
 
 | Quantity | Simulated (fJ) | Hand calculation (fJ) |
 |---|---|---|
@@ -164,12 +234,17 @@ V times I at the pin returns on the fall what it took on the rise, so it sums to
 
 ## Tests
 
-The three test files below took 24 s on this machine in the run that added the lone-step comparison:
+The test files below cover the study. Each took the time given in one run on this machine, on the commit that added the study benches.
 
-```
-.venv/bin/python -m pytest tests/test_spice_env.py tests/test_study.py tests/test_walk.py
-```
+| File | Time | Covers |
+|---|---|---|
+| `tests/test_spice_env.py` | 3.5 s | the runner's environment and failures |
+| `tests/test_study.py` | 31 s | the error distances and the transcribed Table 1, the truth-table check on the AXA1 schematic and on a copy with X and Cin exchanged (`tests/cases/study/axa1_swapped_x_cin.spice`), and the pin energy against C V^2 |
+| `tests/test_walk.py` | 10 s | the de Bruijn sequence, the valid-level classifier and level pickers, the output parser, and one walk level against a second simulation |
+| `tests/test_energy.py` | 1.0 s | the energy report: the greatest of unequal values in both orders, a tie, a missing, repeated or garbled transition, and empty or garbled waveform files (`tests/cases/study/waveform/`) |
+| `tests/test_study_benches.py` | 5.2 s | the bench decks, the figures on hand-made waveforms, the summaries in both orders, the second readings just inside and past each limit, and the study's inputs, with one small leakage run in ngspice |
+| `tests/test_plot.py` | 13 s | one plot rendered twice, also in a second process, and compared byte for byte, and every bad input to the plot |
+| `tests/test_kitfa.py` | 2.8 s | `kitfa`'s GDS (three kit references, no kit shape copied) and its extracted wiring capacitance on P and X |
+| `tests/test_window.py` | 27 s | the window margins, and a missing, garbled or foreign sample of signoff's run |
 
-They cover the runner's environment and failures, the de Bruijn sequence, the error distances and the transcribed Table 1, the valid-level classifier and the level pickers, the output parser, the truth-table check on the AXA1 schematic (tt and ss) and on a copy with X and Cin exchanged (`tests/cases/study/axa1_swapped_x_cin.spice`), and the pin energy. One walk level is compared with a second simulation: a hand-written deck (`tests/cases/study/axa2_lone_step.sp`) takes AXA2 alone through 101, 010 and 110 at tt, and its Sum and Cout 20 ns and 1 us after 010 to 110 must lie within 20 mV of the committed walk table. In the run that added it they agreed within 1 mV (Cout 0.453 V against 0.454 V at 20 ns). The full 12-walk run is `make study`, not a test.
-
-`tests/test_walk_extracted.py` checks the comparison on small hand-made walks, without ngspice. A change of 20.5 mV up or down is named and one of 19.5 mV is not, a level that one walk lacks fails, and a missing extracted netlist stops the walk with its message. Its 29 cases took 0.4 s in the run `.venv/bin/python -m pytest -q tests/test_walk_extracted.py`.
+In the walk test, a hand-written deck (`tests/cases/study/axa2_lone_step.sp`) takes AXA2 alone through 101, 010 and 110 at tt, and its Sum and Cout 20 ns and 1 us after 010 to 110 must lie within 20 mV of the committed walk table. In the run above they agreed within 4 mV (Cout 0.453 V against 0.457 V at 20 ns). The full study is `make study`, not a test.
