@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 from reaxt import kit, reference
+from reaxt.study import bench, benches
 
 CASES = Path(__file__).resolve().parent / "cases" / "kitfa"
 XOR, MUX = "sg13g2_xor2_1", "sg13g2_mux2_1"
@@ -168,3 +169,14 @@ def test_extraction_carries_wiring_on_p_and_x(extracted):
 def test_extraction_keeps_the_port_order(extracted):
     header = next(line for line in extracted.read_text().splitlines() if line.lower().startswith(".subckt"))
     assert header.split()[1:] == ["kitfa", *PORTS]
+
+
+def test_study_bench_of_kitfa_includes_the_wired_extraction(extracted):
+    design = benches.design("kitfa", set(), extracted.parent)
+    deck = benches.transient_deck(design, bench.CORNERS["tt"], 20e-9).deck
+    included = [Path(line.split('"')[1]) for line in deck.splitlines() if line.startswith(".include \"")]
+    print(f"the bench includes {', '.join(str(path) for path in included)}")
+    assert included == [extracted.resolve()]
+    found, _ = reference.check_wired(included[0], "kitfa", ["P", "X"])
+    assert found["P"] > 0 and found["X"] > 0
+    assert "XDUT x y cin sum cout vdd 0 kitfa" in deck

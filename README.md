@@ -71,7 +71,9 @@ Every figure that is not met yet, and every cell, row and fault of the plan that
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses, runs `make test`, builds every view, times the adder chains (`make paths`), places and routes the shuttle core, regenerates the study, runs `signoff run signoff/reaxt.toml` and prints `signoff/pending`. It fails when the regenerated shuttle tables, chain timing or study differ from the committed ones. Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit dcb001e, with an empty HOME, it took 3532 s and ended in `SIGNOFF PASS`, while a second clone ran on the other 6 cores of the machine (`taskset -c 2-7`, 2733 s, also `SIGNOFF PASS`). Characterisation took 783 s of the 2-core run (1546 core-seconds), the chain check (`make paths`) 251 core-seconds of ngspice, and the ORFS flow 170 s.
+`.ci/run` installs what the project uses, runs `make test`, builds every view, times the adder chains (`make paths`), places and routes the shuttle core, runs `signoff run signoff/reaxt.toml`, checks `kitfa` (`make kitfa-check`), regenerates the study (`make study`) and prints `signoff/pending`, with the time that each stage took. It fails when the regenerated shuttle tables, chain timing, study or study sections of the datasheets differ from the committed ones.
+
+Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit 82849c4, with an empty HOME, it took 3291 s and ended in `SIGNOFF PASS`. A second clone of the same commit ran on the other 6 cores at the same time (`taskset -c 2-7`, 1462 s, also `SIGNOFF PASS`), and for about 10 minutes other simulations shared those 6 cores. signoff's arcs check took 1109 s of the 2-core run. The study stage (`make kitfa-check` and `make study`) took 481 s when it was run again on its own on cores 0 and 1 of the same clone, within the plan's 10 minutes, and its ngspice runs took about 760 core-seconds.
 
 ## Repository layout
 
@@ -96,4 +98,4 @@ The shuttle core drives every adder and the kit reference adder through all 64 t
 
 ## Liberty
 
-The two libraries of each corner, their thresholds and what each figure means are described in `doc/library.md`. `make characterise` prints the core-seconds of each cell and corner. Its run with 2 workers on the commit that added the characteriser took 854 s and 1688 core-seconds for both corners of the whole library, within the plan's 15 minutes on 2 cores. `reaxt_fa10_1` at tt was the most expensive cell and corner, at 305 core-seconds.
+The two libraries of each corner, their thresholds and what each figure means are described in `doc/library.md`. `make characterise` prints the core-seconds of each cell and corner. Its run with 2 workers on the commit that added the characteriser took 854 s and 1688 core-seconds for both corners of the whole library, within the plan's 15 minutes on 2 cores. `reaxt_fa10_1` at tt was the most expensive cell and corner, at 305 core-seconds. Like every stage that runs ngspice, it takes its worker count from `nproc` unless `CHARACTERISE_WORKERS` is given, and its figures do not depend on the count.

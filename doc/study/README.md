@@ -136,6 +136,8 @@ The document names the signoff folder, signoff's version, its verdict and the st
 
 Every command that runs ngspice takes `--workers N`, by default the number of CPUs that it may use (`nproc`), and prints its core-seconds. No document names the worker count, and every run is single-threaded, so the documents are the same on any count. The results read each REAXT cell's area from the figures of signoff's report, and `kitfa`'s from the sizes of its kit cells in the kit's cell LEF.
 
+In the 2-core run given under Continuous integration in the top-level guide, `make kitfa-check` and `make study` took 481 s together on 2 workers. Their ngspice runs took 159 core-seconds for the walk, 78 for the window study's own runs, 497 for the study benches and 20 for the second readings.
+
 The plots keep their text as text and carry no date, creator or version. matplotlib is pinned to one version in `pyproject.toml`, so a regenerated plot equals the committed one byte for byte.
 
 To check one netlist against its cell's truth table, run a timed walk at a single vector time:
