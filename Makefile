@@ -17,7 +17,7 @@ ORFS_REPORTS := $(BLOCK)/orfs/reports/ihp-sg13g2/reaxt_shuttle_core/base
 PATH_WORKERS ?= $(shell nproc)
 LOGIC_CELLS := reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
 
-.PHONY: all setup rules cells kitfa kitfa-check trace characterise update-views views closure paths extract check-extracted study block test test-energy test-rules signoff pending clean
+.PHONY: all setup rules cells kitfa kitfa-check trace characterise update-views views closure paths extract check-extracted study ring-rtl block test test-energy test-rules signoff pending clean
 
 all: cells characterise views block signoff
 
@@ -97,12 +97,20 @@ study: setup cells kitfa
 	$(PY) -m reaxt.study.results --workers $(STUDY_WORKERS) --signoff $(SIGNOFF_RUN)
 	$(PY) -m reaxt.study.crosscheck --workers $(STUDY_WORKERS)
 
+# ring oscillators on extracted netlists, after the study benches that they are compared with
+rings: setup
+	$(PY) -m reaxt.study.rings --workers $(STUDY_WORKERS)
+
 # kit reference adder's layout in the kit's DRC and LVS; kitfa has no LEF, so this is a partial run
 kitfa-check: kitfa
 	signoff run signoff/kitfa.toml --only lock,drc,lvs,pex,original,logic
 
+# Verilog of the shuttle core's rings, from reaxt/shuttle/rings.py
+ring-rtl: setup
+	$(PY) -m reaxt.shuttle.ringgen
+
 # shuttle core, placed and routed by ORFS on the ihp-sg13g2 platform
-block: setup cells
+block: setup cells ring-rtl
 	$(PY) -m reaxt.shuttle.floorplan --out $(BLOCK)
 	rm -rf $(BLOCK)/orfs
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \

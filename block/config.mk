@@ -12,10 +12,10 @@ export ADDITIONAL_TYP_LIBS = $(sort $(wildcard $(REAXT_ROOT)/lib/tt/*.lib))
 export ADDITIONAL_GDS = $(sort $(wildcard $(REAXT_ROOT)/build/gds/*.gds))
 export DONT_USE_CELLS += reaxt_*
 
-# flattened names keep the slot as a prefix
+# flattened names keep the slot or ring as a prefix
 export SYNTH_HIER_SEPARATOR = _
 
-# floorplan, slot domains, taps and grids
+# floorplan, domains, taps and grids
 export REAXT_ROOT
 export REAXT_BUILD
 include $(REAXT_BUILD)/floorplan.mk
@@ -25,7 +25,9 @@ export POST_FLOORPLAN_TCL = $(REAXT_ROOT)/block/domains.tcl
 export TAPCELL_TCL = $(REAXT_ROOT)/block/tapcell.tcl
 export PDN_TCL = $(REAXT_ROOT)/block/pdn.tcl
 export POST_PDN_TCL = $(REAXT_ROOT)/block/join_vss.tcl
-export PLACE_DENSITY = 0.5
+# Global placement counts the kitfa ring at 64 % of its domain, so it needs a higher density,
+# and it diverges at 0.65 and at 0.75 (GPL-0305).
+export PLACE_DENSITY = 0.7
 
 # The slot flip-flops stay as written: the clock tree opens them only while it connects their clocks.
 export PRE_CTS_TCL = $(REAXT_ROOT)/block/cts_open.tcl

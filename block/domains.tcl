@@ -1,4 +1,4 @@
-# Slot domains and their row gaps, after the floorplan
+# Domains and their row gaps, after the floorplan
 source $::env(REAXT_FLOORPLAN)
 source $::env(REAXT_ROOT)/block/supplies.tcl
 set block [ord::get_db_block]
@@ -7,7 +7,7 @@ set site [[lindex [$block getRows] 0] getSite]
 set site_width [$site getWidth]
 set row_height [$site getHeight]
 
-# a fenced region and its group for each slot
+# a fenced region and its group for each domain
 set boxes {}
 foreach entry $reaxt_domains {
   lassign $entry domain prefix vdd box
@@ -15,7 +15,7 @@ foreach entry $reaxt_domains {
   create_voltage_domain $domain -area $box
   [$block findRegion $domain] setRegionType EXCLUSIVE
   set group [$block findGroup $domain]
-  set members [reaxt_slot_instances $prefix]
+  set members [reaxt_domain_instances $prefix]
   foreach inst $members {
     $group addInst $inst
   }

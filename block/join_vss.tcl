@@ -1,8 +1,8 @@
-# Slot VSS joined to the core's, after pdngen
+# Domain VSS joined to the core's, after pdngen
 source $::env(REAXT_FLOORPLAN)
 set block [ord::get_db_block]
 
-# Join every slot's VSS straps to the core's TopMetal2 VSS strap above them, because pdngen keeps each grid apart.
+# Join every domain's VSS straps to the core's TopMetal2 VSS strap above them, because pdngen keeps each grid apart.
 set vss [$block findNet VSS]
 set core_straps {}
 set slot_straps {}

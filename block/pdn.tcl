@@ -1,4 +1,4 @@
-# Supply grids of the core and of every slot domain
+# Supply grids of the core and of every domain
 source $::env(REAXT_FLOORPLAN)
 
 # connections
@@ -29,7 +29,7 @@ add_pdn_stripe -grid core -layer TopMetal2 -width $reaxt_strap_width -nets VDD \
 add_pdn_connect -grid core -layers {Metal1 TopMetal1}
 add_pdn_connect -grid core -layers {TopMetal1 TopMetal2}
 
-# one grid for each slot, its TopMetal1 straps the slot's supply pins
+# one grid for each domain, its TopMetal1 straps the domain's supply pins
 foreach entry $reaxt_domains {
   lassign $entry domain prefix vdd box
   define_pdn_grid -name $domain -voltage_domains $domain -pins TopMetal1

@@ -1,4 +1,4 @@
-# Figures of every slot domain in the routed core
+# Figures of every domain in the routed core
 source $::env(REAXT_FLOORPLAN)
 read_db $::env(REAXT_ODB)
 set block [ord::get_db_block]

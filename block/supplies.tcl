@@ -1,6 +1,6 @@
-# Supplies and flip-flops of the slot domains, shared by the flow's scripts
+# Supplies and flip-flops of the domains, shared by the flow's scripts
 
-# Add every slot's rules before the core's, because global_connect keeps the
+# Add every domain's rules before the core's, because global_connect keeps the
 # first rule that matches a pin. Region rules wait until the regions exist.
 proc reaxt_connect_supplies {domains with_regions} {
   clear_global_connect
@@ -41,8 +41,8 @@ proc reaxt_claim_domain_cells {domains} {
   puts "reaxt: $claimed taps and fillers joined their domains"
 }
 
-# The instances of one slot, by the prefix that flattening gave their names
-proc reaxt_slot_instances {prefix} {
+# The instances of one domain, by the prefix that flattening gave their names
+proc reaxt_domain_instances {prefix} {
   set found {}
   foreach inst [[ord::get_db_block] getInsts] {
     if {[string match "${prefix}*" [$inst getName]]} {
@@ -57,7 +57,7 @@ proc reaxt_slot_flip_flops {domains} {
   set found {}
   foreach entry $domains {
     lassign $entry domain prefix vdd box
-    foreach inst [reaxt_slot_instances $prefix] {
+    foreach inst [reaxt_domain_instances $prefix] {
       if {[$inst findITerm CLK] ne "NULL"} {
         lappend found [$inst getName]
       }

@@ -24,7 +24,7 @@ Findings of the design review
      - A keeper in the restoring inverter holds a PMOS-passed low above the trip point at cold ss, and a carry ring with keepers never starts.
      - wrong result
      - ``reaxt_rinv_1`` has no keeper. Its trip point is placed from the joint mismatch run of finding 11 (0.580 V at tt and 0.529 V at ss), and no trip point separates the XNOR adders' levels at 20 ns at any corner or at cold ss, so the restored variants follow.
-     - ``python -m reaxt.study.window`` (``doc/study/window.md``, trip point and static current at three corners); the ring start-up at cold ss is open as ``plan:study:ring_oscillators``
+     - ``python -m reaxt.study.window`` (``doc/study/window.md``, trip point and static current at three corners); ``python -m reaxt.study.rings`` (``doc/study/rings.md``): the ``reaxt_rinv_1`` ring and the fa10, AXA2 and AXA3 rings, which restore every stage with it, start at cold ss, and the AXA1 ring starts but its period is not measured there (``plan:corner:ss_cold``)
    * - 3
      - The kit's ``.spiceinit`` loads models from ``$PDK_ROOT/$PDK``, and this machine sets ``PDK=sky130A``, so ngspice cannot find the SG13G2 models.
      - blocks the release
@@ -53,8 +53,8 @@ Findings of the design review
    * - 8
      - A short ``kitfa`` ring divided by 2 is too fast for a 4 mA output pad.
      - wrong result
-     - A stated stage count, a ripple divider of at least 2^8 and a 16 mA or 30 mA pad.
-     - open as ``plan:study:ring_oscillators`` and ``plan:die:pads_and_seal_ring``
+     - Every ring has eight stages, stated with its sense in ``reaxt/shuttle/rings.py``, and a ripple divider of 2^8 on the core supply feeds its ``ring_out`` port, meant for a 16 mA or 30 mA pad. The fastest ring, ``kitfa``'s, reaches the pad at 1.76 MHz at tt and 1.09 MHz at ss in simulation, and the divider's first flip-flop follows every ring at every corner where it was measured.
+     - ``python -m reaxt.study.rings`` (``doc/study/rings.md``, the oscillator table of ``doc/shuttle.md``), ``tests/test_rings.py`` (an even count of inversions fails), ``tests/test_shuttle.py`` (the divider divides by 256 in Icarus); the pads are open as ``plan:die:pads_and_seal_ring``
    * - 9
      - A passed high creeps for microseconds, so swing, leakage and energy depend on when they are read.
      - blocks the release

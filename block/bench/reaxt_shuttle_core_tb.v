@@ -7,10 +7,12 @@ module reaxt_shuttle_core_tb;
   reg scan_enable = 1'b0;
   reg scan_in = 1'b0;
   wire scan_out;
+  wire [5:0] ring_out;
   integer period, clocks, hold_slot, hold_from, hold_to, k;
 
+  // Keep every ring stopped: the kit's models have no delay, so an enabled kitfa ring would spin in zero time.
   reaxt_shuttle_core dut (.clk(clk), .rst_n(rst_n), .hold(hold), .scan_enable(scan_enable),
-    .scan_in(scan_in), .scan_out(scan_out));
+    .scan_in(scan_in), .scan_out(scan_out), .ring_enable(6'b0), .ring_out(ring_out));
 
   task report;
     input integer cycle;

@@ -7,16 +7,19 @@ from pathlib import Path
 
 from reaxt import kit
 from reaxt.build import BUILD
-from reaxt.shuttle import slots
+from reaxt.shuttle import rings, slots
 
 OUT = BUILD / "block"
 
 # grid, in sites and rows of CoreSite
 CORE_ORIGIN = (40, 5)
-CORE_SIZE = (560, 27)
+CORE_SIZE = (560, 32)
 SLOT_SIZE = (120, 4)
 COLUMNS = (50, 220, 390)
-BANDS = (3, 20)
+BANDS = (3, 11, 19, 27)
+
+# the slots fill the first two bands, the rings the next two, in the order of their enables
+RING_BANDS = (2, 3)
 
 # row gap kept clear around every domain: one row above and below, 8 sites to each side
 GAP_SITES = 8
@@ -31,6 +34,28 @@ DOMAIN_STRAP_OFFSET_UM = 5.0
 
 class FloorplanError(Exception):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Domain:
+    name: str
+    prefix: str
+    vdd: str
+    column: int
+    band: int
+    kind: str
+
+
+def _domains():
+    found = [Domain(slot.domain, slot.prefix, slot.vdd, slot.column, slot.band, "slot") for slot in slots.SLOTS]
+    for k, ring in enumerate(rings.RINGS):
+        band = RING_BANDS[0] + k // len(COLUMNS)
+        found.append(Domain(ring.domain, ring.prefix, ring.supply, k % len(COLUMNS), band, "ring"))
+    return tuple(found)
+
+
+# every domain of the core, slots first
+DOMAINS = _domains()
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,16 +85,35 @@ def die():
     return Box(0, 0, 2 * x + CORE_SIZE[0], 2 * y + CORE_SIZE[1])
 
 
-def domain(slot):
-    """Domain of a slot in sites and rows of the die."""
-    x = CORE_ORIGIN[0] + COLUMNS[slot.column]
-    y = CORE_ORIGIN[1] + BANDS[slot.band]
+def domain(entry):
+    """Box of a domain, or of a slot, in sites and rows of the die."""
+    if entry.band >= len(BANDS) or entry.column >= len(COLUMNS):
+        raise FloorplanError(f"no band {entry.band} or no column {entry.column} for {entry.name}")
+    x = CORE_ORIGIN[0] + COLUMNS[entry.column]
+    y = CORE_ORIGIN[1] + BANDS[entry.band]
     return Box(x, y, x + SLOT_SIZE[0], y + SLOT_SIZE[1])
 
 
-def check(boxes=None):
-    """Fail unless every domain, with its gap, lies inside the core and clear of every other."""
-    boxes = boxes or {slot.domain: domain(slot) for slot in slots.SLOTS}
+def by_name(name):
+    for entry in DOMAINS:
+        if entry.name == name:
+            return entry
+    raise FloorplanError(f"no domain is named {name}")
+
+
+def check_bands(bands=None):
+    """Fail unless the bands rise evenly, because the grid takes its TopMetal2 strap pitch from the first two."""
+    bands = BANDS if bands is None else bands
+    steps = [upper - lower for lower, upper in zip(bands, bands[1:])]
+    if not steps or steps[0] <= 0 or any(step != steps[0] for step in steps):
+        raise FloorplanError(f"the bands {tuple(bands)} do not rise in even steps")
+    return True
+
+
+def check(boxes=None, bands=None):
+    """Fail unless the bands are even and every domain, with its gap, lies inside the core and clear of every other."""
+    check_bands(bands)
+    boxes = boxes or {entry.name: domain(entry) for entry in DOMAINS}
     inside = core().grown(-GAP_SITES, -GAP_ROWS)
     names = sorted(boxes)
     for name in names:
@@ -110,10 +154,12 @@ def settings():
     lines.append(f"set reaxt_gap_sites {GAP_SITES}")
     lines.append(f"set reaxt_gap_rows {GAP_ROWS}")
     entries = []
-    for slot in slots.SLOTS:
-        box = " ".join(_number(value) for value in domain(slot).um(site_nm, row_nm))
-        entries.append(f"  {{{slot.domain} {slot.prefix} {slot.vdd} {{{box}}}}}")
+    for entry in DOMAINS:
+        box = " ".join(_number(value) for value in domain(entry).um(site_nm, row_nm))
+        entries.append(f"  {{{entry.name} {entry.prefix} {entry.vdd} {{{box}}}}}")
     lines.append("set reaxt_domains {\n" + "\n".join(entries) + "\n}")
+    ring_entries = [f"  {{{ring.domain} {ring.gate} {ring.first_flip_flop}}}" for ring in rings.RINGS]
+    lines.append("set reaxt_rings {\n" + "\n".join(ring_entries) + "\n}")
     lines.append(f"set reaxt_strap_width {_number(STRAP_UM)}")
     lines.append(f"set reaxt_core_strap_pitch {_number(core_strap_pitch_um(site_nm))}")
     lines.append(f"set reaxt_core_strap_offset {_number(core_strap_offset_um(site_nm))}")

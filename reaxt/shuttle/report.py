@@ -1,6 +1,7 @@
-"""Shuttle core report: slot figures, floorplan picture and the tables of the shuttle guide"""
+"""Shuttle core report: slot and ring figures, floorplan picture and the tables of the shuttle guide"""
 
 import argparse
+import collections
 import dataclasses
 import json
 import os
@@ -11,7 +12,7 @@ from pathlib import Path
 
 from reaxt import kit, sta
 from reaxt.build import BUILD, ROOT
-from reaxt.shuttle import floorplan, slots
+from reaxt.shuttle import floorplan, rings, slots
 
 BLOCK = BUILD / "block"
 DOCUMENT = ROOT / "doc" / "shuttle.md"
@@ -70,7 +71,7 @@ def parse(text, source="figures"):
         raise ReportError(f"{source} states no database units")
     if not instances or not rows:
         raise ReportError(f"{source} lists no instance or no row")
-    missing = [slot.domain for slot in slots.SLOTS if slot.domain not in regions]
+    missing = [entry.name for entry in floorplan.DOMAINS if entry.name not in regions]
     if missing:
         raise ReportError(f"{source} has no region for {', '.join(missing)}")
     return Figures(units, instances, regions, rows)
@@ -104,7 +105,7 @@ def check_rows(figures, gap_x, gap_y):
 
 def check_supplies(figures):
     """Fail when an instance in a domain is not on the domain's supply, or one outside is not on VDD."""
-    supply = {slot.domain: slot.vdd for slot in slots.SLOTS}
+    supply = {entry.name: entry.vdd for entry in floorplan.DOMAINS}
     for inst in figures.instances:
         holders = [domain for domain, region in figures.regions.items() if _overlaps(inst.box, region)]
         if len(holders) > 1 or (holders and not _inside(inst.box, figures.regions[holders[0]])):
@@ -117,19 +118,35 @@ def check_supplies(figures):
     return True
 
 
+def region_um(figures, name, site_nm, row_nm):
+    """A domain's region in um, failing unless it is where the floorplan puts it."""
+    box_um = tuple(value / figures.units for value in figures.regions[name])
+    expected = floorplan.domain(floorplan.by_name(name)).um(site_nm, row_nm)
+    if any(abs(a - b) > 1e-6 for a, b in zip(box_um, expected)):
+        raise ReportError(f"domain {name} is at {box_um}, the floorplan places it at {expected}")
+    return box_um
+
+
+def domain_figures(figures, domain):
+    """Logic cells, taps and fillers of one domain, failing when it holds no logic cell."""
+    members = [inst for inst in figures.instances if inst.domain == domain]
+    logic = [inst for inst in members if inst.master not in PHYSICAL]
+    if not logic:
+        raise ReportError(f"domain {domain} holds no logic cell")
+    return logic, {
+        "logic_cells": len(logic),
+        "logic_area_um2": round(sum(inst.area for inst in logic), 2),
+        "taps": sum(1 for inst in members if inst.master == "reaxt_tap_1"),
+        "fillers": sum(1 for inst in members if inst.master.startswith("reaxt_fill_")),
+    }
+
+
 def slot_figures(figures, site_nm, row_nm):
     """Per slot: its domain in um, the domain's area, and the logic cells, taps and fillers in it."""
     table = []
     for slot in slots.SLOTS:
-        region = figures.regions[slot.domain]
-        members = [inst for inst in figures.instances if inst.domain == slot.domain]
-        logic = [inst for inst in members if inst.master not in PHYSICAL]
-        if not logic:
-            raise ReportError(f"domain {slot.domain} holds no logic cell")
-        box_um = tuple(value / figures.units for value in region)
-        expected = floorplan.domain(slot).um(site_nm, row_nm)
-        if any(abs(a - b) > 1e-6 for a, b in zip(box_um, expected)):
-            raise ReportError(f"domain {slot.domain} is at {box_um}, the floorplan places it at {expected}")
+        box_um = region_um(figures, slot.domain, site_nm, row_nm)
+        _, counts = domain_figures(figures, slot.domain)
         table.append({
             "slot": slot.name,
             "adder": slot.adder,
@@ -137,19 +154,72 @@ def slot_figures(figures, site_nm, row_nm):
             "vdd": slot.vdd,
             "box_um": box_um,
             "area_um2": round((box_um[2] - box_um[0]) * (box_um[3] - box_um[1]), 2),
-            "logic_cells": len(logic),
-            "logic_area_um2": round(sum(inst.area for inst in logic), 2),
-            "taps": sum(1 for inst in members if inst.master == "reaxt_tap_1"),
-            "fillers": sum(1 for inst in members if inst.master.startswith("reaxt_fill_")),
+            **counts,
             "period_ns": slots.period_ns(slot),
+        })
+    return table
+
+
+def count_stages(ring, counts):
+    """Fail unless a ring's logic cells, counted by cell type, are exactly its stages, its NAND and its ties."""
+    wanted = ring.parts
+    for master in sorted(counts):
+        if master not in wanted:
+            raise ReportError(f"ring {ring.name} holds {counts[master]} {master}, which is no part of it")
+    for master in sorted(wanted):
+        found = counts.get(master, 0)
+        if found != wanted[master]:
+            raise ReportError(f"ring {ring.name} holds {found} {master} where its {ring.stages} stages, "
+                              f"NAND and ties need {wanted[master]}")
+    return ring.stages
+
+
+def check_divider(ring, figures):
+    """Fail unless the ring's divider is its flip-flops in the core, one for each bit."""
+    divider = [inst for inst in figures.instances if inst.name.startswith(ring.divider_prefix)]
+    if len(divider) != rings.DIVIDER_BITS:
+        raise ReportError(f"the divider of ring {ring.name} holds {len(divider)} instances, "
+                          f"not {rings.DIVIDER_BITS} flip-flops")
+    for inst in divider:
+        if inst.master != rings.DIVIDER_CELL or inst.domain != "CORE":
+            raise ReportError(f"{inst.name} ({inst.master}) in {inst.domain} is not a {rings.DIVIDER_CELL} of the core")
+    return len(divider)
+
+
+def ring_figures(figures, site_nm, row_nm):
+    """Per ring: its domain, its stages counted by cell type, its divider, and the cells in its domain."""
+    table = []
+    for index, ring in enumerate(rings.RINGS):
+        box_um = region_um(figures, ring.domain, site_nm, row_nm)
+        logic, counts = domain_figures(figures, ring.domain)
+        strays = [inst.name for inst in logic if not inst.name.startswith(ring.prefix)]
+        if strays:
+            raise ReportError(f"domain {ring.domain} holds {', '.join(strays)}, which are not instances of ring {ring.name}")
+        outside = [inst.name for inst in figures.instances if inst.name.startswith(ring.prefix) and inst.domain != ring.domain]
+        if outside:
+            raise ReportError(f"{', '.join(outside)} of ring {ring.name} lie outside domain {ring.domain}")
+        table.append({
+            "ring": ring.name,
+            "cell": ring.cell,
+            "restored": ring.restored,
+            "stages": count_stages(ring, collections.Counter(inst.master for inst in logic)),
+            "domain": ring.domain,
+            "vdd": ring.supply,
+            "box_um": box_um,
+            "area_um2": round((box_um[2] - box_um[0]) * (box_um[3] - box_um[1]), 2),
+            **counts,
+            "divider_bits": check_divider(ring, figures),
+            "output": f"ring_out[{index}]",
         })
     return table
 
 
 def core_figures(figures):
     outside = [inst for inst in figures.instances if inst.domain == "CORE"]
+    dividers = tuple(ring.divider_prefix for ring in rings.RINGS)
     return {
         "logic_cells": sum(1 for inst in outside if inst.master not in PHYSICAL),
+        "divider_flip_flops": sum(1 for inst in outside if inst.name.startswith(dividers)),
         "taps": sum(1 for inst in outside if inst.master == "reaxt_tap_1"),
         "fillers": sum(1 for inst in outside if inst.master.startswith("reaxt_fill_")),
         "instances": len(figures.instances),
@@ -213,13 +283,18 @@ def _um(value):
     return f"{value:.2f}"
 
 
-def tables(table, core, site_nm, row_nm, kit_violations=()):
+def stage_text(cells):
+    counts = collections.Counter(cells)
+    return " and ".join(f"{number} `{master}`" if number > 1 else f"`{master}`" for master, number in counts.items())
+
+
+def tables(table, ring_table, core, site_nm, row_nm, kit_violations=()):
     die = floorplan.die().um(site_nm, row_nm)
     core_box = floorplan.core().um(site_nm, row_nm)
     lines = [START, "", "| Domain | Supply | x0 (um) | y0 (um) | x1 (um) | y1 (um) |", "|---|---|---|---|---|---|"]
     lines.append(f"| die | | {' | '.join(_um(v) for v in die)} |")
     lines.append(f"| CORE | VDD | {' | '.join(_um(v) for v in core_box)} |")
-    for row in table:
+    for row in [*table, *ring_table]:
         lines.append(f"| {row['domain']} | {row['vdd']} | {' | '.join(_um(v) for v in row['box_um'])} |")
     lines += ["", "| Slot | Adder | Domain | VDD pad net | Domain area (um2) | Logic cells | Cell area (um2) | Taps | Fillers | Vector period |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -228,8 +303,16 @@ def tables(table, core, site_nm, row_nm, kit_violations=()):
         period = f"{row['period_ns'] / 1000:g} us" if row["period_ns"] >= 1000 else f"{row['period_ns']} ns"
         lines.append(f"| {row['slot']} | {adder} | {row['domain']} | `{row['vdd']}` | {row['area_um2']:.2f} | "
                      f"{row['logic_cells']} | {row['logic_area_um2']:.2f} | {row['taps']} | {row['fillers']} | {period} |")
-    lines += ["", f"Outside the slots the core holds {core['logic_cells']} logic cells, {core['taps']} taps and "
-              f"{core['fillers']} fillers, and the routed core {core['instances']} instances in all.", ""]
+    lines += ["", "| Ring | Stage | Stages | Domain | VDD pad net | Domain area (um2) | Logic cells | Cell area (um2) | Taps | Fillers | Divider bits | Output |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in ring_table:
+        ring = next(ring for ring in rings.RINGS if ring.name == row["ring"])
+        lines.append(f"| {row['ring']} | {stage_text(ring.stage_cells)} | {row['stages']} | {row['domain']} | `{row['vdd']}` | "
+                     f"{row['area_um2']:.2f} | {row['logic_cells']} | {row['logic_area_um2']:.2f} | {row['taps']} | "
+                     f"{row['fillers']} | {row['divider_bits']} | `{row['output']}` |")
+    lines += ["", f"Outside the domains the core holds {core['logic_cells']} logic cells, {core['divider_flip_flops']} of them "
+              f"the dividers' flip-flops, {core['taps']} taps and {core['fillers']} fillers, and the routed core "
+              f"{core['instances']} instances in all.", ""]
     lines += limits_lines(kit_violations) + ["", END]
     return "\n".join(lines)
 
@@ -294,10 +377,11 @@ def report(block, document=DOCUMENT):
         raise ReportError(f"{timing} cannot be read ({error}); run make block") from None
     kit_violations = check_limits(read_limits(timing_text, {entry.name: entry.master for entry in figures.instances}, str(timing)))
     table = slot_figures(figures, site_nm, row_nm)
+    ring_table = ring_figures(figures, site_nm, row_nm)
     core = core_figures(figures)
-    (block / "slots.json").write_text(json.dumps({"slots": table, "core": core}, indent=2) + "\n")
-    write_document(tables(table, core, site_nm, row_nm, kit_violations), document)
-    return table, core
+    (block / "slots.json").write_text(json.dumps({"slots": table, "rings": ring_table, "core": core}, indent=2) + "\n")
+    write_document(tables(table, ring_table, core, site_nm, row_nm, kit_violations), document)
+    return table, ring_table, core
 
 
 def main(arguments=None):
@@ -305,16 +389,18 @@ def main(arguments=None):
     parser.add_argument("--block", type=Path, default=BLOCK, help="folder that make block writes")
     options = parser.parse_args(arguments)
     try:
-        print("reading the slot figures from the routed database")
+        print("reading the domain figures from the routed database")
         run_figures(options.block)
         print("rendering the floorplan")
         png = render(options.block)
-        table, core = report(options.block)
-    except (ReportError, kit.KitError, subprocess.TimeoutExpired, slots.SlotError) as error:
+        table, ring_table, core = report(options.block)
+    except (ReportError, kit.KitError, subprocess.TimeoutExpired, slots.SlotError, floorplan.FloorplanError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for row in table:
+    for row in [*table, *ring_table]:
         print(f"{row['domain']}: {row['logic_cells']} logic cells, {row['taps']} taps, {row['fillers']} fillers on {row['vdd']}")
+    for row in ring_table:
+        print(f"ring {row['ring']}: {row['stages']} stages, a divider of {row['divider_bits']} bits to {row['output']}")
     print(f"core: {core['logic_cells']} logic cells, {core['instances']} instances in all")
     print(f"wrote {png}, {options.block / 'slots.json'} and the tables of {DOCUMENT.relative_to(ROOT)}")
     return 0

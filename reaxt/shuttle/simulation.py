@@ -1,4 +1,4 @@
-"""Icarus runs of the vector source and of the shuttle core"""
+"""Icarus runs of the vector source, the shuttle core and its rings"""
 
 import argparse
 import dataclasses
@@ -10,7 +10,7 @@ from pathlib import Path
 
 from reaxt import kit
 from reaxt.build import ROOT
-from reaxt.shuttle import slots
+from reaxt.shuttle import rings, slots
 from reaxt.study import sequence
 
 RTL = ROOT / "block" / "rtl"
@@ -40,6 +40,48 @@ module vector_source_tb;
   end
 endmodule
 """
+
+
+# One ring enabled after reset. The bench prints the ring's rising edges at every rising edge of its
+# divided output, and stops after a number of those edges or at a time limit.
+RING_BENCH = """`timescale 1ns/1ps
+module reaxt_ring_tb;
+  reg rst_n = 1'b0;
+  reg [5:0] ring_enable = 6'b0;
+  wire [5:0] ring_out;
+  wire scan_out;
+  wire tap = dut.ring_tap[{index}];
+  integer edges = 0;
+  integer outputs = 0;
+
+  reaxt_shuttle_core dut (.clk(1'b0), .rst_n(rst_n), .hold(6'b0), .scan_enable(1'b0), .scan_in(1'b0),
+    .scan_out(scan_out), .ring_enable(ring_enable), .ring_out(ring_out));
+
+  always @(posedge tap) edges = edges + 1;
+
+  always @(posedge ring_out[{index}]) begin
+    $display("OUT %0d %0d", outputs, edges);
+    outputs = outputs + 1;
+    if (outputs == {outputs}) begin
+      $display("OTHERS %b", ring_out & ~(6'b1 << {index}));
+      $display("DONE");
+      $finish;
+    end
+  end
+
+  initial begin
+    #10 rst_n = 1'b1;
+    // Count from the enable on: the tap's first step from x to 1 is no ring edge.
+    #10 edges = 0;
+    ring_enable[{index}] = 1'b1;
+    #{limit_ns} $display("EDGES %0d", edges);
+    $display("DONE");
+    $finish;
+  end
+endmodule
+"""
+RING_OUTPUTS = 3
+RING_LIMIT_NS = 100000
 
 
 class SimulationError(Exception):
@@ -123,14 +165,14 @@ class Cycle:
     captured: dict
 
 
-def compile_core(folder):
-    """Build the core's testbench with the REAXT and kit cell models, the REAXT path delays honoured."""
+def compile_core(folder, bench=BENCH, top="reaxt_shuttle_core_tb"):
+    """Build a testbench of the core with the REAXT and kit cell models, the REAXT path delays honoured."""
     _tools()
     models = sorted(MODELS.glob("*.v"))
     if not models:
         raise SimulationError(f"no Verilog models in {MODELS}")
     kit_models = [str(kit.path(relative)) for relative in KIT_MODELS]
-    command = ["iverilog", "-gspecify", "-o", "core.vvp", "-s", "reaxt_shuttle_core_tb", str(BENCH),
+    command = ["iverilog", "-gspecify", "-o", "core.vvp", "-s", top, str(bench),
                *map(str, sorted(RTL.glob("*.v"))), *map(str, models), *kit_models]
     _run(command, folder)
     return Path(folder) / "core.vvp"
@@ -222,8 +264,66 @@ def check_hold(cycles, name, first, last):
     return True
 
 
+# rings
+
+def run_ring(ring, outputs=RING_OUTPUTS, limit_ns=RING_LIMIT_NS):
+    """The ring's rising edges counted at each rising edge of its divided output, and the other outputs."""
+    index = rings.RINGS.index(ring)
+    if ring.cell == rings.REFERENCE:
+        raise SimulationError(f"ring {ring.name} is made of kit cells, whose models have no delay, so it cannot run here")
+    with tempfile.TemporaryDirectory(prefix="reaxt_ring_") as folder:
+        bench = Path(folder, "ring_bench.v")
+        bench.write_text(RING_BENCH.format(index=index, outputs=outputs, limit_ns=limit_ns))
+        image = compile_core(folder, bench, "reaxt_ring_tb")
+        printed = _run(["vvp", "-n", str(image)], folder)
+    return parse_ring(printed)
+
+
+def parse_ring(printed):
+    counts, others, done = [], None, False
+    for line in printed.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("OUT", "OTHERS", "EDGES", "DONE"):
+            continue
+        try:
+            if fields[0] == "OUT":
+                if len(fields) != 3 or int(fields[1]) != len(counts):
+                    raise ValueError
+                counts.append(int(fields[2]))
+            elif fields[0] == "OTHERS":
+                if len(fields) != 2 or set(fields[1]) - {"0", "1", "x", "z"}:
+                    raise ValueError
+                others = fields[1]
+            elif fields[0] == "EDGES":
+                if len(fields) != 2:
+                    raise ValueError
+                int(fields[1])
+            else:
+                done = True
+        except ValueError:
+            raise SimulationError(f"unreadable ring bench line {line!r}") from None
+    if not done:
+        raise SimulationError("the ring bench printed no end")
+    return counts, others
+
+
+def check_division(counts, others, ratio=2 ** rings.DIVIDER_BITS, outputs=RING_OUTPUTS):
+    """Fail unless the divided output rises once every ratio ring edges, the first time within the first ratio,
+    while every other ring's output stays low."""
+    if len(counts) < outputs:
+        raise SimulationError(f"the divided output rose {len(counts)} times, {outputs} were wanted")
+    if not 1 <= counts[0] <= ratio:
+        raise SimulationError(f"the divided output first rose after {counts[0]} ring edges, not within {ratio}")
+    steps = [later - earlier for earlier, later in zip(counts, counts[1:])]
+    if any(step != ratio for step in steps):
+        raise SimulationError(f"the divided output rose every {steps} ring edges, not every {ratio}")
+    if others is None or set(others) != {"0"}:
+        raise SimulationError(f"the outputs of the stopped rings read {others}, not all low")
+    return ratio
+
+
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Simulate the vector source and every slot at its vector period")
+    parser = argparse.ArgumentParser(description="Simulate the vector source, every slot at its vector period and every ring's divider")
     parser.parse_args(arguments)
     try:
         print("simulating the vector source")
@@ -236,6 +336,13 @@ def main(arguments=None):
             judged = check_captures(cycles, period)
             check_scan(cycles, scanned)
             print(f"at {period} ns: {', '.join(judged)} capture their truth tables, and the chain shifts them out")
+        for ring in rings.RINGS:
+            if ring.cell == rings.REFERENCE:
+                print(f"ring {ring.name} is not simulated: its kit cells' models have no delay")
+                continue
+            print(f"simulating ring {ring.name}")
+            ratio = check_division(*run_ring(ring))
+            print(f"ring {ring.name}: its divider divides by {ratio}")
     except (SimulationError, slots.SlotError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ import tomllib
 
 from reaxt import kit, spice
 from reaxt.characterise import sheet
-from reaxt.study import bench, benches, energy, figures, plot, report, summary, waveform
+from reaxt.study import bench, benches, energy, figures, plot, report, rings, summary, waveform
 
 RESULTS = spice.BUILD / "study"
 DOCUMENTS = spice.REPOSITORY / "doc" / "study"
@@ -259,6 +259,8 @@ def results_document(data, areas, cell_designs, corners, command, version):
             report.table(["Cell", "Mean (nW)", "Maximum (nW)", "Maximum in", "Ratio", "Load mean (nA)",
                           "Load maximum (nA)"], leakage_rows(data, corner)),
         ]
+    blocks += ["## Ring oscillators", f"{rings.RESULTS_START}\n\n`python -m reaxt.study.rings` fills this section.\n\n"
+               f"{rings.RESULTS_END}"]
     return blocks
 
 

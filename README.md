@@ -60,6 +60,8 @@ Other targets are available while you work:
 | `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
 | `make block` | Places and routes the shuttle core from `block/` into `build/block/`, checks its domains, renders `build/block/floorplan.png` and regenerates the tables of `doc/shuttle.md` |
 | `make study` | Walks the schematics of all four adders, runs the study benches of the four adders and `kitfa` on their extracted netlists at tt, ss and cold ss with vectors held 20 ns and 1 us, reads the restoring inverter's mismatch window from signoff's run, checks each kind of figure a second way, and regenerates `doc/study` and the study sections of the datasheets. Run the whole of `make signoff` first |
+| `make rings` | Simulates the shuttle core's ring oscillators on the extracted netlists at tt, ss and cold ss, and regenerates `doc/study/rings.md`, the ring section of `doc/study/results.md` and the oscillator table of `doc/shuttle.md`. Run `make study` first |
+| `make ring-rtl` | Regenerates `block/rtl/rings.v` from the rings' definitions in `reaxt/shuttle/rings.py`; `make block` runs it first |
 | `make test-energy` | Runs the energy report's tests, which the planted fault `energy_worst_minimum` must fail |
 | `make deck-rules` | Compares the rule table with the values that the kit's KLayout DRC deck reads, into `rules/deck_comparison.md` |
 | `make signoff` | Runs `signoff run signoff/reaxt.toml` |
@@ -71,7 +73,7 @@ Every figure that is not met yet, and every cell, row and fault of the plan that
 
 ## Continuous integration
 
-`.ci/run` installs what the project uses, runs `make test`, builds every view, times the adder chains (`make paths`), places and routes the shuttle core, runs `signoff run signoff/reaxt.toml`, checks `kitfa` (`make kitfa-check`), regenerates the study (`make study`) and prints `signoff/pending`, with the time that each stage took. It fails when the regenerated shuttle tables, chain timing, study or study sections of the datasheets differ from the committed ones.
+`.ci/run` installs what the project uses, runs `make test`, builds every view, times the adder chains (`make paths`), places and routes the shuttle core, runs `signoff run signoff/reaxt.toml`, checks `kitfa` (`make kitfa-check`), regenerates the study (`make study`), simulates the ring oscillators (`make rings`) and prints `signoff/pending`, with the time that each stage took. It fails when the regenerated shuttle tables, chain timing, study, study sections of the datasheets or ring table differ from the committed ones.
 
 Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit 82849c4, with an empty HOME, it took 3291 s and ended in `SIGNOFF PASS`. A second clone of the same commit ran on the other 6 cores at the same time (`taskset -c 2-7`, 1462 s, also `SIGNOFF PASS`), and for about 10 minutes other simulations shared those 6 cores. signoff's arcs check took 1109 s of the 2-core run. The study stage (`make kitfa-check` and `make study`) took 481 s when it was run again on its own on cores 0 and 1 of the same clone, within the plan's 10 minutes, and its ngspice runs took about 760 core-seconds.
 
@@ -94,7 +96,7 @@ GDS, extracted netlists, waveforms and routed databases stay in `build/` and are
 
 ## Shuttle core
 
-The shuttle core drives every adder and the kit reference adder through all 64 transitions, each in a slot with its own supply, and it is the routed block that signoff's routed check holds the row cells to. `doc/shuttle.md` describes it. `make block` places and routes it with ORFS on the `ihp-sg13g2` platform with `OR_SEED` fixed. In the 2-core run of `.ci/run` above, place and route took 170 s, within the plan's 12 minutes. `make block` takes its core count from `nproc` unless `BLOCK_CORES` is given.
+The shuttle core drives every adder and the kit reference adder through all 64 transitions, each in a slot with its own supply. It also holds six carry-chain ring oscillators, one for each adder, the kit reference adder and the restoring inverter, each on a supply of its own and each with a divider by 256 to an output port. It is the routed block that signoff's routed check holds the row cells to. `doc/shuttle.md` describes it. `make block` regenerates the rings' Verilog (`make ring-rtl`) and places and routes the core with ORFS on the `ihp-sg13g2` platform with `OR_SEED` fixed. In the 2-core run of `.ci/run` above, before the rings were added, place and route took 170 s, within the plan's 12 minutes. With the rings, a run pinned to 4 cores took 118 s in ORFS, and no 2-core run has been made yet. `make block` takes its core count from `nproc` unless `BLOCK_CORES` is given.
 
 ## Liberty
 

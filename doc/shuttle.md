@@ -1,6 +1,6 @@
 # Shuttle core
 
-The shuttle core `reaxt_shuttle_core` drives every REAXT adder and the kit reference adder `kitfa` through all 64 input transitions, each in a slot of its own with its own supply, so that one adder's energy can be read by difference on its own supply pad. It is placed and routed with OpenROAD on the ORFS `ihp-sg13g2` platform, in rows that use every REAXT row cell, and `signoff run` holds its GDS to the kit's DRC and to LVS against the routed database (the routed check). The sources are in `block/`, and `make block` writes the database, GDS and DEF to `build/block/`.
+The shuttle core `reaxt_shuttle_core` drives every REAXT adder and the kit reference adder `kitfa` through all 64 input transitions, each in a slot of its own with its own supply, so that one adder's energy can be read by difference on its own supply pad. Six carry-chain ring oscillators, each on a supply of its own, give the delay and energy of a stage of each adder and of the restoring inverter, and a divider brings each ring's frequency out on a port. The core is placed and routed with OpenROAD on the ORFS `ihp-sg13g2` platform, in rows that use every REAXT row cell, and `signoff run` holds its GDS to the kit's DRC and to LVS against the routed database (the routed check). The sources are in `block/`, and `make block` writes the database, GDS and DEF to `build/block/`.
 
 ## Ports
 
@@ -12,8 +12,11 @@ The shuttle core `reaxt_shuttle_core` drives every REAXT adder and the kit refer
 | `scan_enable` | input | Turns the capture flip-flops into one shift register. |
 | `scan_in` | input | Serial input of the chain, into the dummy slot's Sum flip-flop. |
 | `scan_out` | output | Serial output of the chain, from kitfa's Cout flip-flop. |
+| `ring_enable[5:0]` | input | Enable of each ring, in the order fa10, axa1, axa2, axa3, kitfa, rinv. A ring runs while its enable is high. |
+| `ring_out[5:0]` | output | Each ring's frequency divided by 256, in the order of the enables |
 | `VDD`, `VSS` | supply | Core supply and the one ground of the whole core |
 | `DUMMY_VDD` to `KITFA_VDD` | supply | One supply for each slot, brought out on the slot's TopMetal1 straps |
+| `RING_FA10_VDD` to `RING_RINV_VDD` | supply | One supply for each ring, brought out on the ring's TopMetal1 straps |
 
 ## Vector source
 
@@ -42,80 +45,142 @@ Each slot is read at its own vector period. The vector clock comes from outside,
 
 The constraints (`block/constraint.sdc`) clock the core at 20 ns and give the capture flip-flops of the reduced-swing slots a multicycle path of 50 clocks.
 
+## Ring oscillators
+
+Each ring is a chain of eight stages closed by a `sg13g2_nand2_1`. A stage is an adder with X tied low and Y tied high, so that its Cout follows its Cin, and a reduced-swing adder's stage ends in a `reaxt_rinv_1` after its Cout. The NAND takes the last stage's output on A and the ring's enable on B. Its output, the ring's tap, drives the first stage's Cin and the divider. One `sg13g2_tielo` and one `sg13g2_tiehi` in the ring's domain tie X and Y of all its stages.
+
+| Ring | Enable and output bit | Stage | Inverts | Domain | Supply |
+|---|---|---|---|---|---|
+| fa10 | 0 | `reaxt_fa10_1` and `reaxt_rinv_1` | yes | RING_FA10 | `RING_FA10_VDD` |
+| axa1 | 1 | `reaxt_axa1_1` | yes | RING_AXA1 | `RING_AXA1_VDD` |
+| axa2 | 2 | `reaxt_axa2_1` and `reaxt_rinv_1` | yes | RING_AXA2 | `RING_AXA2_VDD` |
+| axa3 | 3 | `reaxt_axa3_1` and `reaxt_rinv_1` | yes | RING_AXA3 | `RING_AXA3_VDD` |
+| kitfa | 4 | two `sg13g2_xor2_1` and one `sg13g2_mux2_1`, as in the kit reference adder | no | RING_KITFA | `RING_KITFA_VDD` |
+| rinv | 5 | `reaxt_rinv_1` | yes | RING_RINV | `RING_RINV_VDD` |
+
+A ring of inverting stages has nine inversions around its loop with the NAND, and the kitfa ring has one, so every ring oscillates while its enable is high. In the kitfa ring the stage's P is the XOR of X and Y and its Cout the multiplexer that P switches between X and Cin. The stage keeps its Sum XOR, which loads Cin as in the reference adder, though nothing reads its output. The rinv ring has no X or Y, and keeps its two ties unloaded, so that every ring holds the same cells as the ring that the study simulates. While the enable is low, the tap stays high and the ring draws only leakage.
+
+The divider after each ring is eight `sg13g2_dfrbp_1` on the core supply `VDD`. Each flip-flop takes its own Q_N as D, the first is clocked by the tap and every other by the Q of the one before, and `rst_n` clears all eight. The last Q is `ring_out`, at the ring's frequency divided by 256 with an even duty cycle. Each flip-flop toggles when the one before rises, so the divider counts down from zero, and `ring_out` first rises on the first rising edge of the tap after reset. `ring_out` is meant for an output pad of 16 mA or 30 mA when the die is built.
+
+To read a ring, release `rst_n`, raise its enable, and measure the frequency of its `ring_out` and the current on its supply. With its enable low, the same supply gives the ring's leakage, and the difference is the ring's switching current. The divider draws from `VDD`, but the NAND charges the tap's wire to the divider and the first flip-flop's clock pin from the ring's supply, so both count in the ring's energy. The study's simulation holds that flip-flop but not the routed wire.
+
+The table below comes from the ring simulations of the study (`python -m reaxt.study.rings`), on the rings' extracted netlists.
+
+<!-- generated by python -m reaxt.study.rings from the ring simulations: start -->
+
+| Ring | Cell | Stages | Domain | VDD net | Divider | Pad frequency at tt | Pad frequency at ss |
+|---|---|---|---|---|---|---|---|
+| fa10 | `reaxt_fa10_1` | 8 | `RING_FA10` | `RING_FA10_VDD` | 1/256 | 104.5 kHz | 59.3 kHz |
+| axa1 | `reaxt_axa1_1` | 8 | `RING_AXA1` | `RING_AXA1_VDD` | 1/256 | 581.7 kHz | 312.9 kHz |
+| axa2 | `reaxt_axa2_1` | 8 | `RING_AXA2` | `RING_AXA2_VDD` | 1/256 | 129.2 kHz | 72.6 kHz |
+| axa3 | `reaxt_axa3_1` | 8 | `RING_AXA3` | `RING_AXA3_VDD` | 1/256 | 123.8 kHz | 69.4 kHz |
+| kitfa | `kitfa` | 8 | `RING_KITFA` | `RING_KITFA_VDD` | 1/256 | 1756.8 kHz | 1090.6 kHz |
+| rinv | `reaxt_rinv_1` | 8 | `RING_RINV` | `RING_RINV_VDD` | 1/256 | 286.9 kHz | 169.7 kHz |
+
+<!-- generated by python -m reaxt.study.rings from the ring simulations: end -->
+
+`block/rtl/rings.v` holds one module for each ring and the divider's module. It is generated from the rings' definitions in `reaxt/shuttle/rings.py` by `python -m reaxt.shuttle.ringgen` (`make ring-rtl`, which `make block` runs first), and a test fails when the committed file differs from a fresh render. The top level instantiates each ring as `ring_<name>` and its divider as `divide_<name>`, and these prefixes put the ring's instances in its domain and the divider's in the core.
+
 ## Supplies and domains
 
-Each slot is an OpenROAD voltage domain with its own VDD net, named after the slot (`FA10_VDD` for fa10). Every instance of the slot, and every tap and filler placed in its domain, is on that net, and everything outside the domains is on `VDD`. The rows stop one full row above and below each domain and 3.84 um (8 sites) to each side of it, so no rail, NWell, tap or filler crosses from a slot to the core or to another slot. `VSS` is one net for the whole core. `pdngen` builds each domain's grid apart from the core's, so the flow joins every slot's TopMetal1 VSS straps to the core's TopMetal2 VSS strap that crosses the domain with one TopVia2 at each crossing.
+Each slot and each ring is an OpenROAD voltage domain with its own VDD net, named after the slot (`FA10_VDD` for fa10) or after the ring (`RING_FA10_VDD` for the fa10 ring). Every instance of the slot or ring, and every tap and filler placed in its domain, is on that net, and everything outside the domains, the dividers included, is on `VDD`. The rows stop one full row above and below each domain and 3.84 um (8 sites) to each side of it, so no rail, NWell, tap or filler crosses from a domain to the core or to another domain. `VSS` is one net for the whole core. `pdngen` builds each domain's grid apart from the core's, so the flow joins every domain's TopMetal1 VSS straps to the core's TopMetal2 VSS strap that crosses the domain with one TopVia2 at each crossing. A ring's tap leaves its domain for the divider's first flip-flop, and the slots' drivers and flip-flops cross between supplies in the same way, all of them at 1.2 V.
 
 | Grid | Layers |
 |---|---|
 | Core | Metal1 rails, TopMetal1 pairs in the columns between the domains, a TopMetal2 VSS strap across the middle of each band of domains, a TopMetal2 VDD strap between the bands, and a TopMetal1 and TopMetal2 ring |
-| Each slot | Metal1 rails, and TopMetal1 straps 20 um apart that alternate VSS and the slot's VDD and are the slot supply's pins |
+| Each domain | Metal1 rails, and TopMetal1 straps 20 um apart that alternate VSS and the domain's VDD and are the domain supply's pins |
 
-The routed database keeps every slot's VDD as its own net, so the routed LVS fails where two slot supplies touch.
+The routed database keeps every domain's VDD as its own net, so the routed LVS fails where two domain supplies touch.
 
 ## Floorplan
 
-The domain rectangles below are in um from the die's lower left corner. They come from `reaxt/shuttle/floorplan.py`, and `make block` checks the routed core against them.
+The domains lie in four bands of three columns, the slots in the lower two bands and the rings in the upper two, in the order of their enables. The bands are evenly spaced, because the core's grid takes the pitch of its TopMetal2 straps from the first two, and the floorplan module fails on uneven bands. The domain rectangles below are in um from the die's lower left corner. They come from `reaxt/shuttle/floorplan.py`, and `make block` checks the routed core against them.
 
 <!-- generated by python -m reaxt.shuttle.report from the routed core: start -->
 
 | Domain | Supply | x0 (um) | y0 (um) | x1 (um) | y1 (um) |
 |---|---|---|---|---|---|
-| die | | 0.00 | 0.00 | 307.20 | 139.86 |
-| CORE | VDD | 19.20 | 18.90 | 288.00 | 120.96 |
+| die | | 0.00 | 0.00 | 307.20 | 158.76 |
+| CORE | VDD | 19.20 | 18.90 | 288.00 | 139.86 |
 | DUMMY | DUMMY_VDD | 43.20 | 30.24 | 100.80 | 45.36 |
 | FA10 | FA10_VDD | 124.80 | 30.24 | 182.40 | 45.36 |
 | AXA1 | AXA1_VDD | 206.40 | 30.24 | 264.00 | 45.36 |
-| AXA2 | AXA2_VDD | 43.20 | 94.50 | 100.80 | 109.62 |
-| AXA3 | AXA3_VDD | 124.80 | 94.50 | 182.40 | 109.62 |
-| KITFA | KITFA_VDD | 206.40 | 94.50 | 264.00 | 109.62 |
+| AXA2 | AXA2_VDD | 43.20 | 60.48 | 100.80 | 75.60 |
+| AXA3 | AXA3_VDD | 124.80 | 60.48 | 182.40 | 75.60 |
+| KITFA | KITFA_VDD | 206.40 | 60.48 | 264.00 | 75.60 |
+| RING_FA10 | RING_FA10_VDD | 43.20 | 90.72 | 100.80 | 105.84 |
+| RING_AXA1 | RING_AXA1_VDD | 124.80 | 90.72 | 182.40 | 105.84 |
+| RING_AXA2 | RING_AXA2_VDD | 206.40 | 90.72 | 264.00 | 105.84 |
+| RING_AXA3 | RING_AXA3_VDD | 43.20 | 120.96 | 100.80 | 136.08 |
+| RING_KITFA | RING_KITFA_VDD | 124.80 | 120.96 | 182.40 | 136.08 |
+| RING_RINV | RING_RINV_VDD | 206.40 | 120.96 | 264.00 | 136.08 |
 
 | Slot | Adder | Domain | VDD pad net | Domain area (um2) | Logic cells | Cell area (um2) | Taps | Fillers | Vector period |
 |---|---|---|---|---|---|---|---|---|---|
-| dummy | none | DUMMY | `DUMMY_VDD` | 870.91 | 11 | 355.62 | 9 | 58 | 20 ns |
-| fa10 | `reaxt_fa10_1` | FA10 | `FA10_VDD` | 870.91 | 14 | 400.98 | 9 | 48 | 1 us |
-| axa1 | `reaxt_axa1_1` | AXA1 | `AXA1_VDD` | 870.91 | 12 | 371.95 | 9 | 54 | 20 ns |
+| dummy | none | DUMMY | `DUMMY_VDD` | 870.91 | 11 | 355.62 | 9 | 53 | 20 ns |
+| fa10 | `reaxt_fa10_1` | FA10 | `FA10_VDD` | 870.91 | 14 | 400.98 | 9 | 51 | 1 us |
+| axa1 | `reaxt_axa1_1` | AXA1 | `AXA1_VDD` | 870.91 | 12 | 371.95 | 9 | 51 | 20 ns |
 | axa2 | `reaxt_axa2_1` | AXA2 | `AXA2_VDD` | 870.91 | 14 | 393.72 | 9 | 50 | 1 us |
-| axa3 | `reaxt_axa3_1` | AXA3 | `AXA3_VDD` | 870.91 | 14 | 399.17 | 9 | 53 | 1 us |
-| kitfa | `kitfa` | KITFA | `KITFA_VDD` | 870.91 | 14 | 402.80 | 9 | 52 | 20 ns |
+| axa3 | `reaxt_axa3_1` | AXA3 | `AXA3_VDD` | 870.91 | 14 | 399.17 | 9 | 50 | 1 us |
+| kitfa | `kitfa` | KITFA | `KITFA_VDD` | 870.91 | 14 | 402.80 | 9 | 48 | 20 ns |
 
-Outside the slots the core holds 81 logic cells, 213 taps and 1547 fillers, and the routed core 2289 instances in all.
+| Ring | Stage | Stages | Domain | VDD pad net | Domain area (um2) | Logic cells | Cell area (um2) | Taps | Fillers | Divider bits | Output |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| fa10 | `reaxt_fa10_1` and `reaxt_rinv_1` | 8 | RING_FA10 | `RING_FA10_VDD` | 870.91 | 19 | 283.05 | 9 | 66 | 8 | `ring_out[0]` |
+| axa1 | `reaxt_axa1_1` | 8 | RING_AXA1 | `RING_AXA1_VDD` | 870.91 | 11 | 152.41 | 9 | 70 | 8 | `ring_out[1]` |
+| axa2 | `reaxt_axa2_1` and `reaxt_rinv_1` | 8 | RING_AXA2 | `RING_AXA2_VDD` | 870.91 | 19 | 224.99 | 9 | 61 | 8 | `ring_out[2]` |
+| axa3 | `reaxt_axa3_1` and `reaxt_rinv_1` | 8 | RING_AXA3 | `RING_AXA3_VDD` | 870.91 | 19 | 268.53 | 9 | 66 | 8 | `ring_out[3]` |
+| kitfa | 2 `sg13g2_xor2_1` and `sg13g2_mux2_1` | 8 | RING_KITFA | `RING_KITFA_VDD` | 870.91 | 27 | 399.17 | 9 | 55 | 8 | `ring_out[4]` |
+| rinv | `reaxt_rinv_1` | 8 | RING_RINV | `RING_RINV_VDD` | 870.91 | 11 | 123.38 | 9 | 63 | 8 | `ring_out[5]` |
+
+Outside the domains the core holds 133 logic cells, 48 of them the dividers' flip-flops, 196 taps and 1077 fillers, and the routed core 2383 instances in all.
 
 OpenSTA finds no slew, capacitance or fanout violation on a REAXT pin of the routed core. On the kit's pins it finds these:
 
 | Check | Pin | Cell | Value | Limit |
 |---|---|---|---|---|
-| max slew | `axa2_capture_capture_cout/D` | `sg13g2_sdfrbpq_1` | 54.93 | 2.51 |
-| max slew | `fa10_capture_capture_cout/D` | `sg13g2_sdfrbpq_1` | 31.9 | 2.51 |
-| max slew | `axa3_capture_capture_cout/D` | `sg13g2_sdfrbpq_1` | 30.06 | 2.51 |
-| max slew | `axa3_capture_capture_sum/D` | `sg13g2_sdfrbpq_1` | 28.83 | 2.51 |
+| max slew | `axa2_capture_capture_cout/D` | `sg13g2_sdfrbpq_1` | 58.77 | 2.51 |
+| max slew | `ring_axa2_gate/A` | `sg13g2_nand2_1` | 57.13 | 2.51 |
+| max slew | `fa10_capture_capture_cout/D` | `sg13g2_sdfrbpq_1` | 33.54 | 2.51 |
+| max slew | `ring_fa10_gate/A` | `sg13g2_nand2_1` | 31.29 | 2.51 |
+| max slew | `axa3_capture_capture_sum/D` | `sg13g2_sdfrbpq_1` | 28.57 | 2.51 |
+| max slew | `axa3_capture_capture_cout/D` | `sg13g2_sdfrbpq_1` | 28.42 | 2.51 |
+| max slew | `ring_axa3_gate/A` | `sg13g2_nand2_1` | 25.96 | 2.51 |
+| max slew | `divide_axa2_bit0/CLK` | `sg13g2_dfrbp_1` | 5.36 | 2.51 |
+| max slew | `ring_axa2_gate/Y` | `sg13g2_nand2_1` | 5.36 | 2.51 |
+| max slew | `divide_fa10_bit0/CLK` | `sg13g2_dfrbp_1` | 3.27 | 2.51 |
+| max slew | `ring_fa10_gate/Y` | `sg13g2_nand2_1` | 3.27 | 2.51 |
+| max slew | `divide_axa3_bit0/CLK` | `sg13g2_dfrbp_1` | 2.62 | 2.51 |
+| max slew | `ring_axa3_gate/Y` | `sg13g2_nand2_1` | 2.62 | 2.51 |
 
 <!-- generated by python -m reaxt.shuttle.report from the routed core: end -->
 
-The cell counts above come from `make block`. Runs on 2, 4 and 8 cores gave the same counts. The domain area is the rectangle of the domain, and the cell area is that of the slot's logic cells without taps and fillers.
+The cell counts above come from `make block` with `BLOCK_CORES=4`, pinned to 4 cores, on the working tree that added the rings to commit f629d54. Two such runs wrote the same routed database. The domain area is the rectangle of the domain, and the cell area is that of the slot's or ring's logic cells without taps and fillers.
 
 ## Flow
 
-`make block` writes `build/block/floorplan.tcl` and `floorplan.mk` from the floorplan module, runs the ORFS Makefile with `block/config.mk`, copies `6_final.odb`, `6_final.gds` and `6_final.def` to `build/block/`, and then runs `python -m reaxt.shuttle.report`. The report checks the routed database, renders `build/block/floorplan.png` from the routed GDS with KLayout, writes `build/block/slots.json` and regenerates the tables above. Routed results are never committed.
+`make block` regenerates `block/rtl/rings.v`, writes `build/block/floorplan.tcl` and `floorplan.mk` from the floorplan module, runs the ORFS Makefile with `block/config.mk`, copies `6_final.odb`, `6_final.gds` and `6_final.def` to `build/block/`, and then runs `python -m reaxt.shuttle.report`. The report checks the routed database, renders `build/block/floorplan.png` from the routed GDS with KLayout, writes `build/block/slots.json` and regenerates the tables above. Routed results are never committed.
 
 | Step | Script | What it does |
 |---|---|---|
-| Before the floorplan | `block/prepare.tcl` | Creates the slot supplies, connects every slot instance to its own, and then marks the slots' instances and inner nets `dont_touch` |
+| Before the floorplan | `block/prepare.tcl` | Creates the domains' supplies, connects every slot and ring instance to its own, and then marks the domains' instances and inner nets, each ring's tap and each divider's first flip-flop `dont_touch` |
 | After the floorplan | `block/domains.tcl` | Creates a fenced region for each domain and cuts the rows around it |
 | Taps | `block/tapcell.tcl` | Places `reaxt_tap_1` in every row, no point of a row more than 15 um from a tap in it |
-| Grid | `block/pdn.tcl`, `block/join_vss.tcl` | Builds the core's and the slots' grids and joins the slots' VSS to the core's |
+| Grid | `block/pdn.tcl`, `block/join_vss.tcl` | Builds the core's and the domains' grids and joins the domains' VSS to the core's |
 | Clock tree | `block/cts_open.tcl`, `block/cts_close.tcl` | Lets the clock tree connect the slots' flip-flops, then marks them `dont_touch` again |
 | Fill | `FILL_CELLS` in `block/config.mk`, `block/fill.tcl` | Fills with `reaxt_fill_8`, `_4`, `_2` and `_1` only, and puts the fillers of a domain on its supply |
 
-Each hook reads the domains from `floorplan.tcl` and prints what it did. ORFS reads the REAXT Liberty through `ADDITIONAL_TYP_LIBS`, the committed LEF through `ADDITIONAL_LEFS` and the GDS as now drawn through `ADDITIONAL_GDS`. The REAXT cells are `DONT_USE`, so neither synthesis nor the resizer picks them, and the slots are instantiated by name. The flow's only seed, `OR_SEED`, is fixed at 1.
+Each hook reads the domains from `floorplan.tcl` and prints what it did. ORFS reads the REAXT Liberty through `ADDITIONAL_TYP_LIBS`, the committed LEF through `ADDITIONAL_LEFS` and the GDS as now drawn through `ADDITIONAL_GDS`. The REAXT cells are `DONT_USE`, so neither synthesis nor the resizer picks them, and the slots and rings are instantiated by name. The flow's only seed, `OR_SEED`, is fixed at 1.
 
-The slots are `dont_touch` from before the floorplan, so the resizer neither buffers a reduced-swing output before its restoring stage nor resizes a driver. They are marked only after their supplies are connected, because `global_connect` skips a `dont_touch` instance (ODB-0383). The flow does not repair timing after the clock tree (`SKIP_CTS_REPAIR_TIMING`), because the slots' flip-flops are open then.
+The slots and rings are `dont_touch` from before the floorplan, so the resizer neither buffers a reduced-swing output before its restoring stage nor resizes a driver, and the flow's tie repair leaves each ring's two ties shared by all its stages. Each ring's tap and the divider's first flip-flop are `dont_touch` too, so that the tap reaches the same cell as in the study's simulation and nothing is buffered into the loop. They are marked only after their supplies are connected, because `global_connect` skips a `dont_touch` instance (ODB-0383). The flow does not repair timing after the clock tree (`SKIP_CTS_REPAIR_TIMING`), because the slots' flip-flops are open then. No clock is defined on a ring's net, so the clock tree leaves the rings and dividers alone, and OpenSTA reports the six rings as combinational loops and breaks them.
 
-In the run of `.ci/run` pinned to 2 cores on commit 2deec0a, ORFS took 165 s, of which global route took 64 s and detailed route 78 s, most of each in pin access.
+Global placement counts the kitfa ring's cells at 64 % of its domain, so `PLACE_DENSITY` is 0.7, where the core without rings used 0.5. In the runs that chose it, placement failed at 0.5, 0.65 and 0.75 (GPL-0305) and completed at 0.7 and 0.8. At 0.7 the timing-driven pass diverges once in one region and returns to its best earlier state (GPL-0998), which detailed placement then legalises. At 0.8 both passes do so.
+
+In the run of `.ci/run` pinned to 2 cores on commit 2deec0a, before the rings, ORFS took 165 s, of which global route took 64 s and detailed route 78 s, most of each in pin access. With the rings, in the 4-core run named above, ORFS took 118 s, of which global route took 35 s and detailed route 66 s.
 
 ## Timing
 
-OpenSTA, in the report that ORFS writes after finish with the tt Liberty, finds no setup or hold violation at 20 ns with the multicycle paths above (worst setup slack 15.6 ns), and no slew, capacitance or fanout violation on a REAXT pin; `make block` fails when one appears. The table above lists the kit's pins that it finds past their limits: the capture flip-flops of fa10, AXA2 and AXA3 read `reaxt_rinv_1`, whose output follows the creeping edge at its input, and the kit's tables stop at 2.5 ns. That is the row `plan:block:shuttle_core:kit_slews` of `signoff/pending`. The arrival times that OpenSTA gives through the reduced-swing adders are not to be trusted (`doc/library.md`, Creeping edges in a timing tool), which is why the slots' vector periods come from simulation.
+OpenSTA, in the report that ORFS writes after finish with the tt Liberty, finds no setup or hold violation at 20 ns with the multicycle paths above (worst setup slack 15.6 ns), and no slew, capacitance or fanout violation on a REAXT pin; `make block` fails when one appears. The table above lists the kit's pins that it finds past their limits: the capture flip-flops of fa10, AXA2 and AXA3 and the NANDs of the fa10, AXA2 and AXA3 rings read `reaxt_rinv_1`, whose output follows the creeping edge at its input, and the kit's tables stop at 2.5 ns. Those NANDs pass the slew on, past the tables, to their own outputs and to the clock pins of the dividers' first flip-flops. That is the row `plan:block:shuttle_core:kit_slews` of `signoff/pending`. The dividers are not timed, because no clock reaches them. The arrival times that OpenSTA gives through the reduced-swing adders are not to be trusted (`doc/library.md`, Creeping edges in a timing tool), which is why the slots' vector periods come from simulation.
 
 ## Checks
 
@@ -125,9 +190,13 @@ OpenSTA, in the report that ORFS writes after finish with the tt Liberty, finds 
 | Vector source | `tests/test_shuttle.py` | an ordered pair is missing or repeated within a lap, or the lap is not 64 clocks |
 | Slots | `tests/test_shuttle.py`, `python -m reaxt.shuttle.simulation` | a slot captures other than its cell's truth table at its vector period, the chain shifts out other than what was captured, or a held slot changes its vector |
 | Domains | `python -m reaxt.shuttle.report` (in `make block`) | a row reaches into a domain's gap, an instance in a domain is not on its supply or one outside is not on `VDD`, or a domain is not where the floorplan puts it |
+| Bands | `python -m reaxt.shuttle.floorplan` (in `make block`), `tests/test_shuttle.py` | the bands are not evenly spaced, or a domain with its gap leaves the core or reaches another |
+| Ring RTL | `tests/test_shuttle.py`, `python -m reaxt.shuttle.ringgen --check` | `block/rtl/rings.v` differs from a fresh render, a ring module holds other cells than its stages, NAND and ties, or the top level does not enable and read every ring in order |
+| Ring stages | `python -m reaxt.shuttle.report` (in `make block`) | a ring's domain holds a stage too few or too many, counted by cell type, a cell that is no part of the ring, or a ring's cell lies outside its domain, or a divider is not eight `sg13g2_dfrbp_1` in the core |
+| Dividers | `tests/test_shuttle.py`, `python -m reaxt.shuttle.simulation` | a ring's divided output does not rise once every 256 rising edges of its tap, or a stopped ring's output moves |
 
-The slot test simulates the core's RTL in Icarus with the kit's cell models and the REAXT models, whose path delays come from the tt Liberty. At 20 ns the reduced-swing slots miss (fa10 and AXA2 18 times and AXA3 42 times in three laps), which a test also holds.
+The slot test simulates the core's RTL in Icarus with the kit's cell models and the REAXT models, whose path delays come from the tt Liberty. At 20 ns the reduced-swing slots miss (fa10 and AXA2 18 times and AXA3 42 times in three laps), which a test also holds. The core's testbench holds every ring's enable low, because the kit's models have no delay and an enabled kitfa ring would loop in zero time. The divider test enables one ring at a time in a bench of its own and runs the fa10, AXA1, AXA2, AXA3 and rinv rings, whose REAXT models carry the tt delays. It does not run the kitfa ring.
 
 ## Not built yet
 
-The carry-chain ring oscillators and their dividers, each in a domain of its own, are not in the core yet (`plan:block:shuttle_core:ring_oscillators`). The pad ring and seal ring follow with the die.
+The pad ring and seal ring follow with the die, and with them the output pads of `ring_out`.

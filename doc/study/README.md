@@ -120,6 +120,21 @@ The document names the signoff folder, signoff's version, its verdict and the st
 
 `make study` runs it after the schematic walk, and `.ci/run` runs `make study` after `signoff run`.
 
+## Ring oscillators
+
+Each ring oscillator of the shuttle core is simulated on the extracted netlists of its cells by `python -m reaxt.study.rings` (`make rings`), with the stage counts and senses of `reaxt/shuttle/rings.py`, which also generate the core's Verilog. A ring is eight stages with X tied low and Y tied high, so that each stage carries Cin to Cout, a `reaxt_rinv_1` after every reduced-swing Cout, and a `sg13g2_nand2_1` enable in the loop. The ring and its kit tie cells sit on a supply of their own, and the divider's first `sg13g2_dfrbp_1`, which loads the NAND output as it does in the core, sits on the core supply.
+
+| Figure | Definition |
+|---|---|
+| Period | The mean time between rising edges of the NAND output over three cycles, after the first cycle that follows the enable |
+| Delay per stage | The period less the NAND's own delays in both senses, divided by twice the stage count. A reduced-swing stage includes its restoring stage. |
+| Energy per cycle | The energy drawn from the ring's supply over the measured cycles, divided by their count |
+| Pad frequency | The ring's frequency divided by 256, the divider's ratio |
+
+Each ring runs at tt, ss and cold ss for a simulated time set for it and the corner. A ring that does not make its cycles in that time is listed with its edges, never dropped. At tt, each ring's delay per stage is compared with a second figure, the study bench's mean Cout delay after 010 to 011 and 011 to 010 for an adder, and the tt Liberty at the ring's own slew and load for `reaxt_rinv_1`, and a ring outside a factor of 2 is a listed miss. The command writes `doc/study/rings.md`, the ring section of `doc/study/results.md` and the oscillator table of `doc/shuttle.md`, and it needs the study benches' results, so `make rings` runs after `make study`.
+
+In the run of `make rings` on 8 workers on the commit that added the rings (ngspice-45), the 18 runs took 253 core-seconds. Every ring starts at tt and ss, and the divider's first flip-flop follows each of them. At tt the periods are 37.4 ns (fa10), 6.7 ns (AXA1), 30.2 ns (AXA2), 31.5 ns (AXA3), 2.2 ns (`kitfa`) and 13.6 ns (`reaxt_rinv_1` alone), and every delay per stage lies within 0.84 to 1.02 of its second figure. A stage of fa10, AXA2 or AXA3 with its restoring stage takes 14 to 18 times as long as a stage of `kitfa`, and one of AXA1 3.1 times. At cold ss every ring but AXA1's is measured, the reduced-swing ones with periods of 256 to 296 ns. The AXA1 ring starts at cold ss, but its first three cycles take 3.3, 2.3 and 1.8 us, so its period is not measured there.
+
 ## Running the study
 
 `make study` runs the commands below in this order, after `make cells` and `make kitfa`. The window study and the results read signoff's run folder, so run the whole of `signoff run signoff/reaxt.toml` first, as `.ci/run` does.
@@ -133,6 +148,8 @@ The document names the signoff folder, signoff's version, its verdict and the st
 | `python -m reaxt.study.pin_energy` | `doc/study/pin_energy.md` |
 | `python -m reaxt.study.results --signoff build/signoff/reaxt` | `build/study/benches.json`, `doc/study/results.md`, `doc/study/bench/CELL_CORNER_PERIOD.md` (all 64 transitions of each bench), `doc/study/energy_tt_20ns.svg` and `doc/study/energy_tt_1us.svg`, and the study section of each adder's datasheet |
 | `python -m reaxt.study.crosscheck` | `doc/study/crosscheck.md` |
+
+`make rings` (`python -m reaxt.study.rings`) follows `make study`, as the previous section describes.
 
 Every command that runs ngspice takes `--workers N`, by default the number of CPUs that it may use (`nproc`), and prints its core-seconds. No document names the worker count, and every run is single-threaded, so the documents are the same on any count. The results read each REAXT cell's area from the figures of signoff's report, and `kitfa`'s from the sizes of its kit cells in the kit's cell LEF.
 
