@@ -75,7 +75,20 @@ Every figure that is not met yet, and every cell, row and fault of the plan that
 
 `.ci/run` installs what the project uses, runs `make test`, builds every view, times the adder chains (`make paths`), places and routes the shuttle core, runs `signoff run signoff/reaxt.toml`, checks `kitfa` (`make kitfa-check`), regenerates the study (`make study`), simulates the ring oscillators (`make rings`) and prints `signoff/pending`, with the time that each stage took. It fails when the regenerated shuttle tables, chain timing, study, study sections of the datasheets or ring table differ from the committed ones.
 
-Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit 82849c4, with an empty HOME, it took 3291 s and ended in `SIGNOFF PASS`. A second clone of the same commit ran on the other 6 cores at the same time (`taskset -c 2-7`, 1462 s, also `SIGNOFF PASS`), and for about 10 minutes other simulations shared those 6 cores. signoff's arcs check took 1109 s of the 2-core run. The study stage (`make kitfa-check` and `make study`) took 481 s when it was run again on its own on cores 0 and 1 of the same clone, within the plan's 10 minutes, and its ngspice runs took about 760 core-seconds.
+Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit 4d178ad, with an empty HOME, it took 3388 s and ended in `SIGNOFF PASS`, while a second clone of the same commit ran on the other 6 cores (`taskset -c 2-7`, 1490 s, also `SIGNOFF PASS`). The stages of the 2-core run took:
+
+| Stage | Time (s) |
+|---|---|
+| install | 33 |
+| test | 130 |
+| views (cells, characterisation, Verilog) | 774 |
+| paths | 151 |
+| block | 369 |
+| signoff | 1232 |
+| study (`make kitfa-check` and `make study`) | 550 |
+| rings | 149 |
+
+The study stage stays within the plan's 10 minutes, and its ngspice runs took 158 core-seconds for the walk, 93 for the window study's own runs, 601 for the study benches and 20 for the second readings. The ring simulations took 287 core-seconds at three corners. On commit 82849c4, before the rings, the same 2-core run took 3291 s.
 
 ## Repository layout
 
@@ -96,7 +109,7 @@ GDS, extracted netlists, waveforms and routed databases stay in `build/` and are
 
 ## Shuttle core
 
-The shuttle core drives every adder and the kit reference adder through all 64 transitions, each in a slot with its own supply. It also holds six carry-chain ring oscillators, one for each adder, the kit reference adder and the restoring inverter, each on a supply of its own and each with a divider by 256 to an output port. It is the routed block that signoff's routed check holds the row cells to. `doc/shuttle.md` describes it. `make block` regenerates the rings' Verilog (`make ring-rtl`) and places and routes the core with ORFS on the `ihp-sg13g2` platform with `OR_SEED` fixed. In the 2-core run of `.ci/run` above, before the rings were added, place and route took 170 s, within the plan's 12 minutes. With the rings, a run pinned to 4 cores took 118 s in ORFS, and no 2-core run has been made yet. `make block` takes its core count from `nproc` unless `BLOCK_CORES` is given.
+The shuttle core drives every adder and the kit reference adder through all 64 transitions, each in a slot with its own supply. It also holds six carry-chain ring oscillators, one for each adder, the kit reference adder and the restoring inverter, each on a supply of its own and each with a divider by 256 to an output port. It is the routed block that signoff's routed check holds the row cells to. `doc/shuttle.md` describes it. `make block` regenerates the rings' Verilog (`make ring-rtl`) and places and routes the core with ORFS on the `ihp-sg13g2` platform with `OR_SEED` fixed. In the 2-core run of `.ci/run` above, `make block` took 369 s in all, within the plan's 12 minutes for place and route. `make block` takes its core count from `nproc` unless `BLOCK_CORES` is given.
 
 ## Liberty
 

@@ -176,7 +176,7 @@ The slots and rings are `dont_touch` from before the floorplan, so the resizer n
 
 Global placement counts the kitfa ring's cells at 64 % of its domain, so `PLACE_DENSITY` is 0.7, where the core without rings used 0.5. In the runs that chose it, placement failed at 0.5, 0.65 and 0.75 (GPL-0305) and completed at 0.7 and 0.8. At 0.7 the timing-driven pass diverges once in one region and returns to its best earlier state (GPL-0998), which detailed placement then legalises. At 0.8 both passes do so.
 
-In the run of `.ci/run` pinned to 2 cores on commit 2deec0a, before the rings, ORFS took 165 s, of which global route took 64 s and detailed route 78 s, most of each in pin access. With the rings, in the 4-core run named above, ORFS took 118 s, of which global route took 35 s and detailed route 66 s.
+In the run of `.ci/run` pinned to 2 cores on commit 2deec0a, before the rings, ORFS took 165 s, of which global route took 64 s and detailed route 78 s, most of each in pin access. With the rings, in the 4-core run named above, ORFS took 118 s, of which global route took 35 s and detailed route 66 s. With the rings, in the run of `.ci/run` pinned to 2 cores on commit 4d178ad, the ORFS steps took 305 s by their own logs, of which global route took 108 s and detailed route 163 s, and the whole `make block` 369 s, within the plan's 12 minutes.
 
 ## Timing
 

@@ -133,7 +133,7 @@ Each ring oscillator of the shuttle core is simulated on the extracted netlists 
 
 Each ring runs at tt, ss and cold ss for a simulated time set for it and the corner. A ring that does not make its cycles in that time is listed with its edges, never dropped. At tt, each ring's delay per stage is compared with a second figure, the study bench's mean Cout delay after 010 to 011 and 011 to 010 for an adder, and the tt Liberty at the ring's own slew and load for `reaxt_rinv_1`, and a ring outside a factor of 2 is a listed miss. The command writes `doc/study/rings.md`, the ring section of `doc/study/results.md` and the oscillator table of `doc/shuttle.md`, and it needs the study benches' results, so `make rings` runs after `make study`.
 
-In the run of `make rings` on 8 workers on the commit that added the rings (ngspice-45), the 18 runs took 253 core-seconds. Every ring starts at tt and ss, and the divider's first flip-flop follows each of them. At tt the periods are 37.4 ns (fa10), 6.7 ns (AXA1), 30.2 ns (AXA2), 31.5 ns (AXA3), 2.2 ns (`kitfa`) and 13.6 ns (`reaxt_rinv_1` alone), and every delay per stage lies within 0.84 to 1.02 of its second figure. A stage of fa10, AXA2 or AXA3 with its restoring stage takes 14 to 18 times as long as a stage of `kitfa`, and one of AXA1 3.1 times. At cold ss every ring but AXA1's is measured, the reduced-swing ones with periods of 256 to 296 ns. The AXA1 ring starts at cold ss, but its first three cycles take 3.3, 2.3 and 1.8 us, so its period is not measured there.
+In the run of `make rings` on 8 workers on the commit that added the rings (ngspice-45), the 18 runs took 253 core-seconds, and in the 2-core CI run of that commit the stage took 149 s. Every ring starts at tt and ss, and the divider's first flip-flop follows each of them. At tt the periods are 37.4 ns (fa10), 6.7 ns (AXA1), 30.2 ns (AXA2), 31.5 ns (AXA3), 2.2 ns (`kitfa`) and 13.6 ns (`reaxt_rinv_1` alone), and every delay per stage lies within 0.84 to 1.02 of its second figure. A stage of fa10, AXA2 or AXA3 with its restoring stage takes 14 to 18 times as long as a stage of `kitfa`, and one of AXA1 3.1 times. At cold ss every ring but AXA1's is measured, the reduced-swing ones with periods of 256 to 296 ns. The AXA1 ring starts at cold ss, but its first three cycles take 3.3, 2.3 and 1.8 us, so its period is not measured there.
 
 ## Running the study
 
@@ -153,7 +153,7 @@ In the run of `make rings` on 8 workers on the commit that added the rings (ngsp
 
 Every command that runs ngspice takes `--workers N`, by default the number of CPUs that it may use (`nproc`), and prints its core-seconds. No document names the worker count, and every run is single-threaded, so the documents are the same on any count. The results read each REAXT cell's area from the figures of signoff's report, and `kitfa`'s from the sizes of its kit cells in the kit's cell LEF.
 
-In the 2-core run given under Continuous integration in the top-level guide, `make kitfa-check` and `make study` took 481 s together on 2 workers. Their ngspice runs took 159 core-seconds for the walk, 78 for the window study's own runs, 497 for the study benches and 20 for the second readings.
+In the 2-core CI run given under Continuous integration in the top-level guide, `make kitfa-check` and `make study` took 550 s together on 2 workers.
 
 The plots keep their text as text and carry no date, creator or version. matplotlib is pinned to one version in `pyproject.toml`, so a regenerated plot equals the committed one byte for byte.
 
