@@ -345,10 +345,7 @@ def main(arguments=None):
 
     try:
         rings.check()
-        benched = json.loads((results / "benches.json").read_text(encoding="utf-8")) \
-            if (results / "benches.json").is_file() else None
-        if benched is None:
-            raise RingsError(f"no study results at {results / 'benches.json'}, run python -m reaxt.study.results first")
+        benched = crosscheck.load_results(results / "benches.json")
 
         # simulate
         plan = [(ring, bench.CORNERS[corner]) for ring in rings.RINGS for corner in options.corners]
@@ -381,7 +378,7 @@ def main(arguments=None):
             comparisons.append((ring.name, figure["stage_ps"], second,
                                 within_factor(figure["stage_ps"], second), source))
     except (spice.SpiceError, waveform.WaveformError, rings.RingError, bench.BenchError, RingsError,
-            OSError, json.JSONDecodeError) as error:
+            crosscheck.CrossError, OSError) as error:
         print(f"rings: {error}", file=sys.stderr)
         return 2
 
