@@ -17,7 +17,7 @@ ORFS_REPORTS := $(BLOCK)/orfs/reports/ihp-sg13g2/reaxt_shuttle_core/base
 PATH_WORKERS ?= $(shell nproc)
 LOGIC_CELLS := reaxt_fa10_1 reaxt_axa1_1 reaxt_axa2_1 reaxt_axa3_1 reaxt_rinv_1
 
-.PHONY: all setup rules cells kitfa kitfa-check trace characterise update-views views closure paths extract check-extracted study ring-rtl block test test-energy test-rules signoff pending clean
+.PHONY: all setup rules cells kitfa kitfa-check trace characterise update-views views closure paths extract check-extracted study slot-walk ring-rtl block test test-energy test-rules signoff pending clean
 
 all: cells characterise views block signoff
 
@@ -96,6 +96,11 @@ study: setup cells kitfa
 	$(PY) -m reaxt.study.pin_energy
 	$(PY) -m reaxt.study.results --workers $(STUDY_WORKERS) --signoff $(SIGNOFF_RUN)
 	$(PY) -m reaxt.study.crosscheck --workers $(STUDY_WORKERS)
+
+# the adders in their shuttle slots at both ends of the supply and the temperature, outside signoff
+slot-walk: setup cells
+	signoff extract signoff/reaxt.toml $(LOGIC_CELLS)
+	$(PY) -m reaxt.study.slot_walk --workers $(STUDY_WORKERS)
 
 # ring oscillators on extracted netlists, after the study benches that they are compared with
 rings: setup

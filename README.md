@@ -60,6 +60,7 @@ Other targets are available while you work:
 | `make check-extracted CELL=name` | Extracts the cell's own layout with Magic and walks it through its truth table |
 | `make block` | Places and routes the shuttle core from `block/` into `build/block/`, checks its domains, renders `build/block/floorplan.png` and regenerates the tables of `doc/shuttle.md` |
 | `make study` | Walks the schematics of all four adders, runs the study benches of the four adders and `kitfa` on their extracted netlists at tt, ss and cold ss with vectors held 20 ns and 1 us, reads the restoring inverter's mismatch window from signoff's run, checks each kind of figure a second way, and regenerates `doc/study` and the study sections of the datasheets. Run the whole of `make signoff` first |
+| `make slot-walk` | Walks each adder on its extracted netlist through all 64 transitions as its shuttle slot drives and reads it, at tt and ss, 1.08 and 1.2 V, and 25 and 125 C, and prints the misreads and the weakest passed levels. `signoff run` runs the same benches, `benches/slot/`, which `python -m reaxt.study.slot_walk --decks` writes |
 | `make rings` | Simulates the shuttle core's ring oscillators on the extracted netlists at tt, ss and cold ss, and regenerates `doc/study/rings.md`, the ring section of `doc/study/results.md` and the oscillator table of `doc/shuttle.md`. Run `make study` first |
 | `make ring-rtl` | Regenerates `block/rtl/rings.v` from the rings' definitions in `reaxt/shuttle/rings.py`; `make block` runs it first |
 | `make test-energy` | Runs the energy report's tests, which the planted fault `energy_worst_minimum` must fail |
