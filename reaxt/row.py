@@ -67,18 +67,40 @@ class Terminal:
 
 
 class Stack:
-    """NMOS and PMOS islands that share one poly column per gate."""
+    """NMOS and PMOS islands that share one poly column per gate.
 
-    def __init__(self, drawing, gates, rows, length, least_gaps=None):
+    An island named in narrow, as (row, index): width, is drawn that wide from its row's bottom up. Its contacts are
+    packed from that bottom as the row's are, so they and their straps are the row's lowest ones. Held against the
+    PMOS row's top instead, a narrow island's contacts would sit off the row's, and its straps would end within M1.b
+    of the top track."""
+
+    def __init__(self, drawing, gates, rows, length, least_gaps=None, narrow=None):
         self.drawing, self.source = drawing, drawing.source
         self.gates, self.rows, self.length = gates, rows, length
         self.least_gaps = dict(least_gaps or {})
+        self.narrow = dict(narrow or {})
         self.terminals = []
         for row, (islands, _, _) in rows.items():
             found = [island[1::2] for island in islands]
             if [net for island in found for net in island] != gates:
                 raise TraceError(f"{drawing.name}: the {row} gates {found} are not in the column order {gates}")
+        self._bound()
         self._place()
+
+    def _bound(self):
+        """Bottom and top of each island's Activ: its row's, or its own top where it is narrowed."""
+        rule = self.source.rule
+        self.bounds = {}
+        for row, (islands, bottom, top) in self.rows.items():
+            for index in range(len(islands)):
+                self.bounds[(row, index)] = (bottom, top)
+        for (row, index), width in self.narrow.items():
+            if (row, index) not in self.bounds:
+                raise TraceError(f"{self.drawing.name}: the {row} row has no island {index} to narrow")
+            bottom, top = self.bounds[(row, index)]
+            require(width >= rule("Act.a"), self.drawing, f"the {row} island {index} is narrower than Act.a")
+            require(width <= top - bottom, self.drawing, f"the {row} island {index} is wider than its row")
+            self.bounds[(row, index)] = (bottom, self.source.define(f"{row}{index}_top", bottom + width))
 
     def _breaks(self, row):
         """Gap indices at which the row's diffusion is broken."""
@@ -139,23 +161,28 @@ class Stack:
         self.terminal(row, net, gap)
         return self.straps[(row, net, gap)]
 
-    def contacts_y(self, row):
-        """Bottom edges of the contacts of one row's columns, packed from the Activ's bottom."""
-        _, bottom, top = self.rows[row]
+    def contacts_y(self, row, index=None):
+        """Bottom edges of the contacts of a row's or a narrowed island's columns, packed from the Activ's bottom."""
+        if index is None or (row, index) not in self.narrow:
+            (_, bottom, top), name, what = self.rows[row], row, f"{row} row"
+        else:
+            (bottom, top), name, what = self.bounds[(row, index)], f"{row}{index}", f"{row} island {index}"
         lows = contact_lows(self.source, bottom, top, self.drawing.names["cnt_pitch"])
-        found = [self.source.define(f"{row}_cont{k}", low) for k, low in enumerate(lows)]
+        found = [self.source.define(f"{name}_cont{k}", low) for k, low in enumerate(lows)]
         if not found:
-            raise TraceError(f"{self.drawing.name}: the {row} row holds no contact")
+            raise TraceError(f"{self.drawing.name}: the {what} holds no contact")
         return found
 
     def draw(self):
         rule, drawing = self.source.rule, self.drawing
         half_contact = self.source.half(rule("Cnt.a"))
         self.straps = {}
-        for row, (islands, bottom, top) in self.rows.items():
-            lows = self.contacts_y(row)
+        for row, (islands, _, _) in self.rows.items():
+            shared = self.contacts_y(row)
             at = 0
-            for island in islands:
+            for index, island in enumerate(islands):
+                bottom, top = self.bounds[(row, index)]
+                lows = self.contacts_y(row, index) if (row, index) in self.narrow else shared
                 terminals = [self.terminal(row, net, at + j) for j, net in enumerate(island[0::2])]
                 drawing.rect("Activ.drawing", terminals[0].x - self.edge, bottom, terminals[-1].x + self.edge, top)
                 for t in terminals:
@@ -208,11 +235,11 @@ def device_rows(drawing):
     return top_track, {"n": (names["nmos_bottom"], nmos_top), "p": (pmos_bottom, pmos_top)}
 
 
-def stacked(drawing, gates, nmos, pmos, least_gaps=None):
+def stacked(drawing, gates, nmos, pmos, least_gaps=None, narrow=None):
     """The drawn stack of a description's gate columns and islands in the device rows, and the top track."""
     top_track, rows = device_rows(drawing)
     stack = Stack(drawing, gates, {"n": (nmos, *rows["n"]), "p": (pmos, *rows["p"])}, drawing.source.param("l"),
-                  least_gaps)
+                  least_gaps, narrow)
     stack.draw()
     return stack, top_track
 

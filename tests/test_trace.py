@@ -174,6 +174,43 @@ def test_exchanged_island_nets_name_the_missing_terminal(table):
     assert str(error.value) == "reaxt_axa1_1: the n row has no terminal XB at gap 1; it holds I there"
 
 
+# narrowed islands
+
+def test_narrow_island_keeps_the_rows_lowest_contacts(table):
+    found = build.drawing("reaxt_axa1_1", table)
+    definitions = found.source.definitions
+    bottom, width = definitions["pmos_bottom"].nm, found.source.parameters["wp_out"]
+    activ = [rect for rect in found.rects if rect.layer == "Activ.drawing" and rect.bottom.nm == bottom]
+    narrow = max(activ, key=lambda rect: rect.left.nm)
+    print(f"output PMOS Activ from {narrow.bottom.nm} to {narrow.top.nm} nm: {narrow.top.expr}")
+    assert (narrow.top.nm - narrow.bottom.nm, narrow.top.expr) == (width, "p3_top")
+    assert all(rect.top.nm == definitions["pmos_top"].nm for rect in activ if rect is not narrow)
+    contacts = [rect for rect in found.rects if rect.layer == "Cont.drawing"
+                and narrow.left.nm < rect.left.nm < narrow.right.nm and narrow.bottom.nm < rect.bottom.nm < narrow.top.nm]
+    print(f"its contacts start at {sorted({rect.bottom.nm for rect in contacts})} nm")
+    assert len(contacts) == 2
+    assert {rect.bottom.nm for rect in contacts} == {definitions["p_cont0"].nm}
+
+
+@pytest.mark.parametrize("width, message", [(290, "the p island 3 holds no contact"),
+                                            (140, "the p island 3 is narrower than Act.a"),
+                                            (1010, "the p island 3 is wider than its row")])
+def test_narrow_island_that_breaks_a_rule_fails(table, width, message):
+    module = build.description("reaxt_axa1_1")
+    print(f"drawing reaxt_axa1_1 with its output PMOS {width} nm wide")
+    with pytest.raises(TraceError, match=message):
+        module.draw("reaxt_axa1_1", Source(table, {**module.PARAMETERS, "wp_out": width}))
+
+
+def test_narrowing_a_missing_island_fails(table):
+    from reaxt import row
+    source = Source(table, {"sites": 9, "wn": 640, "wp": 1000, "l": 130})
+    drawing = row.template("case", source)
+    print("narrowing PMOS island 4 of a row of one island")
+    with pytest.raises(TraceError, match="the p row has no island 4 to narrow"):
+        row.stacked(drawing, ["A"], [["VSS", "A", "Y"]], [["VDD", "A", "Y"]], narrow={("p", 4): source.param("wp")})
+
+
 def test_length_for_area_is_the_least_on_the_grid(table):
     source = Source(table, {})
     length = source.length_for_area("M1.d", source.rule("Cnt.a"))

@@ -3,7 +3,7 @@
 from reaxt.row import METAL, finish, require, stacked, template
 from reaxt.trace import largest, least
 
-PARAMETERS = {"sites": 9, "wn": 640, "wp": 1000, "l": 130}
+PARAMETERS = {"sites": 9, "wn": 640, "wp": 1000, "wp_out": 300, "l": 130}
 
 GATES = ["X", "Y", "I", "N"]
 NMOS = [["VSS", "X", "XB", "Y", "I"], ["Cin", "I", "N"], ["VSS", "N", "Cout"]]
@@ -18,7 +18,7 @@ def draw(name, source):
     contact, endcap = half(rule("Cnt.a")), rule("M1.c1")
 
     # rows and tracks
-    stack, top_track = stacked(drawing, GATES, NMOS, PMOS)
+    stack, top_track = stacked(drawing, GATES, NMOS, PMOS, narrow={("p", 3): source.param("wp_out")})
     n_strap_top = stack.span("n", "XB", 1)[1]
     p_strap_bottom, p_strap_top = stack.span("p", "XB", 1)
     lower = define("lower_track", n_strap_top + rule("M1.b"))

@@ -13,7 +13,9 @@ XPI I Y X VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 XNM N I Cin VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
 XPM N I XB VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
 
+* Narrow the output PMOS to put the inverter's trip point between the weakest levels of N at 20 ns:
+* the high passed through two NMOS after 010 to 011 and the low passed through a PMOS at X = Y = 1.
 * output inverter
 XNO Cout N VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1 m=1
-XPO Cout N VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
+XPO Cout N VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 .ends reaxt_axa1_1
