@@ -72,13 +72,17 @@ class Stack:
     An island named in narrow, as (row, index): width, is drawn that wide from its row's bottom up. Its contacts are
     packed from that bottom as the row's are, so they and their straps are the row's lowest ones. Held against the
     PMOS row's top instead, a narrow island's contacts would sit off the row's, and its straps would end within M1.b
-    of the top track."""
+    of the top track.
 
-    def __init__(self, drawing, gates, rows, length, least_gaps=None, narrow=None):
+    An island named in lift, as (row, index): count, leaves out its count lowest contacts in every column, so that
+    its straps start higher and a track can pass under them."""
+
+    def __init__(self, drawing, gates, rows, length, least_gaps=None, narrow=None, lift=None):
         self.drawing, self.source = drawing, drawing.source
         self.gates, self.rows, self.length = gates, rows, length
         self.least_gaps = dict(least_gaps or {})
         self.narrow = dict(narrow or {})
+        self.lift = dict(lift or {})
         self.terminals = []
         for row, (islands, _, _) in rows.items():
             found = [island[1::2] for island in islands]
@@ -101,6 +105,9 @@ class Stack:
             require(width >= rule("Act.a"), self.drawing, f"the {row} island {index} is narrower than Act.a")
             require(width <= top - bottom, self.drawing, f"the {row} island {index} is wider than its row")
             self.bounds[(row, index)] = (bottom, self.source.define(f"{row}{index}_top", bottom + width))
+        for row, index in self.lift:
+            if (row, index) not in self.bounds:
+                raise TraceError(f"{self.drawing.name}: the {row} row has no island {index} to lift")
 
     def _breaks(self, row):
         """Gap indices at which the row's diffusion is broken."""
@@ -183,6 +190,9 @@ class Stack:
             for index, island in enumerate(islands):
                 bottom, top = self.bounds[(row, index)]
                 lows = self.contacts_y(row, index) if (row, index) in self.narrow else shared
+                lows = lows[self.lift.get((row, index), 0):]
+                if not lows:
+                    raise TraceError(f"{drawing.name}: the {row} island {index} holds no contact once lifted")
                 terminals = [self.terminal(row, net, at + j) for j, net in enumerate(island[0::2])]
                 drawing.rect("Activ.drawing", terminals[0].x - self.edge, bottom, terminals[-1].x + self.edge, top)
                 for t in terminals:
@@ -232,14 +242,17 @@ def device_rows(drawing):
     pmos_top = define("pmos_top", top_track - rule("Cnt.e"))
     pmos_bottom = define("pmos_bottom", pmos_top - param("wp"))
     require(pmos_bottom >= const("KIT_NWELL_BOTTOM") + rule("NW.c"), drawing, "the PMOS leaves the NWell")
+    require(nmos_top + rule("NW.d") <= const("KIT_NWELL_BOTTOM")
+            and nmos_top + rule("pSD.j") <= const("KIT_PSD_BOTTOM"),
+            drawing, "the NMOS reach within NW.d of the NWell or pSD.j of the PMOS implant")
     return top_track, {"n": (names["nmos_bottom"], nmos_top), "p": (pmos_bottom, pmos_top)}
 
 
-def stacked(drawing, gates, nmos, pmos, least_gaps=None, narrow=None):
+def stacked(drawing, gates, nmos, pmos, least_gaps=None, narrow=None, lift=None):
     """The drawn stack of a description's gate columns and islands in the device rows, and the top track."""
     top_track, rows = device_rows(drawing)
     stack = Stack(drawing, gates, {"n": (nmos, *rows["n"]), "p": (pmos, *rows["p"])}, drawing.source.param("l"),
-                  least_gaps, narrow)
+                  least_gaps, narrow, lift)
     stack.draw()
     return stack, top_track
 

@@ -21,30 +21,31 @@ def test_axa1_figures_equal_the_hand_calculation(table):
 
     # Check the values that the calculation below assumes, in nm
     assert [table.nm(name) for name in ("Cnt.a", "Cnt.c", "Cnt.f")] == [160, 70, 110]
-    assert [found.source.parameters[name] for name in ("wn", "wp", "wp_out", "l")] == [640, 1000, 300, 130]
+    assert [found.source.parameters[name] for name in ("wn", "wp", "wp_out", "l")] == [960, 1000, 400, 130]
     assert found.source.definitions["contact_edge"].nm == 150
     assert found.source.definitions["gate_to_contact"].nm == 190
 
     # An end terminal's diffusion runs from the Activ edge to its gate:
     #   contact_edge + gate_to_contact = (half(Cnt.a) + Cnt.c) + (Cnt.f + half(Cnt.a))
     #                                  = (80 + 70) + (110 + 80) = 340 nm
-    # Each gate column crosses one NMOS and one PMOS island: l * (wn + wp) = 130 * 1640 = 213200 nm2
-    # Column 3 crosses the narrow output PMOS, wp_out = 300 nm high, but its gate N is no pin
-    # X: gate of column 0, 213200 nm2; PMOS end piece of the X-Y-I island, 340 * 1000 = 340000 nm2
-    # Y: gate of column 1, 213200 nm2; no diffusion
-    # Cin: no gate; NMOS end piece of the Cin-I-N island, 340 * 640 = 217600 nm2
-    # Cout: no gate; NMOS and narrow PMOS end pieces, 340 * 640 + 340 * 300 = 217600 + 102000 = 319600 nm2
-    expected = {"X": (213200, 340000), "Y": (213200, 0), "Cin": (0, 217600), "Cout": (0, 319600)}
+    # Each gate column crosses one NMOS and one PMOS island: l * (wn + wp) = 130 * 1960 = 254800 nm2
+    # Column 3 crosses the narrow output PMOS, wp_out = 400 nm high, but its gate N is no pin
+    # The X-Y-I island lacks its lowest contact row, but its Activ and so its end pieces keep their size
+    # X: gate of column 0, 254800 nm2; PMOS end piece of the X-Y-I island, 340 * 1000 = 340000 nm2
+    # Y: gate of column 1, 254800 nm2; no diffusion
+    # Cin: no gate; NMOS end piece of the Cin-I-N island, 340 * 960 = 326400 nm2
+    # Cout: no gate; NMOS and narrow PMOS end pieces, 340 * 960 + 340 * 400 = 326400 + 136000 = 462400 nm2
+    expected = {"X": (254800, 340000), "Y": (254800, 0), "Cin": (0, 326400), "Cout": (0, 462400)}
     areas = antenna.pin_areas(found)
     for name, (gate, diffusion) in expected.items():
         print(f"{name}: gate {areas[name].gate} nm2, diffusion {areas[name].diffusion} nm2, hand {gate} and {diffusion}")
     assert {name: (area.gate, area.diffusion) for name, area in areas.items()} == expected
 
     # Check the lines of each PIN, in um2
-    lines = {"X": ["ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.2132 LAYER Metal1 ;", "ANTENNADIFFAREA 0.34 LAYER Metal1 ;"],
-             "Y": ["ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.2132 LAYER Metal1 ;"],
-             "Cin": ["ANTENNADIFFAREA 0.2176 LAYER Metal1 ;"],
-             "Cout": ["ANTENNADIFFAREA 0.3196 LAYER Metal1 ;"],
+    lines = {"X": ["ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.2548 LAYER Metal1 ;", "ANTENNADIFFAREA 0.34 LAYER Metal1 ;"],
+             "Y": ["ANTENNAMODEL OXIDE1 ;", "ANTENNAGATEAREA 0.2548 LAYER Metal1 ;"],
+             "Cin": ["ANTENNADIFFAREA 0.3264 LAYER Metal1 ;"],
+             "Cout": ["ANTENNADIFFAREA 0.4624 LAYER Metal1 ;"],
              "VDD": [], "VSS": []}
     text = found.lef()
     for name, wanted in lines.items():

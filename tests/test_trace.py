@@ -211,6 +211,43 @@ def test_narrowing_a_missing_island_fails(table):
         row.stacked(drawing, ["A"], [["VSS", "A", "Y"]], [["VDD", "A", "Y"]], narrow={("p", 4): source.param("wp")})
 
 
+
+
+def test_nmos_wider_than_the_row_allows_fails(table):
+    module = build.description("reaxt_axa1_1")
+    print("drawing reaxt_axa1_1 with its NMOS 1000 nm wide")
+    with pytest.raises(TraceError, match="the NMOS reach within NW.d of the NWell or pSD.j of the PMOS implant"):
+        module.draw("reaxt_axa1_1", Source(table, {**module.PARAMETERS, "wn": 1000}))
+
+# lifted islands
+
+def test_lifted_island_lets_the_upper_track_pass_under_its_straps(table):
+    found = build.drawing("reaxt_axa1_1", table)
+    definitions = found.source.definitions
+    pmos_bottom, pmos_top = definitions["pmos_bottom"].nm, definitions["pmos_top"].nm
+    upper = definitions["upper_track"].nm
+    metal = [rect for rect in found.rects if rect.layer == "Metal1.drawing"]
+    run = [rect for rect in metal
+           if rect.net == "XB" and (rect.bottom.nm, rect.top.nm) == (upper, upper + table.nm("Cnt.a"))]
+    straps = [rect for rect in metal if rect.net in ("X", "I") and pmos_bottom <= rect.bottom.nm < pmos_top]
+    for rect in straps:
+        print(f"{rect.net} strap from {rect.bottom.nm} nm ({rect.bottom.expr}); XB run ends at {run[0].top.nm} nm")
+    assert len(run) == 1 and len(straps) == 2
+    assert all(rect.bottom.expr == "p_cont1 - M1.c1" for rect in straps)
+    assert all(run[0].top.nm + table.nm("M1.b") <= rect.bottom.nm for rect in straps)
+    assert all(run[0].left.nm < rect.left.nm and rect.right.nm < run[0].right.nm for rect in straps)
+
+
+@pytest.mark.parametrize("lift, message", [({("p", 4): 1}, "the p row has no island 4 to lift"),
+                                           ({("p", 0): 3}, "the p island 0 holds no contact once lifted")])
+def test_lift_that_cannot_be_drawn_fails(table, lift, message):
+    from reaxt import row
+    source = Source(table, {"sites": 9, "wn": 640, "wp": 1000, "l": 130})
+    drawing = row.template("case", source)
+    print(f"lifting {lift} in a row of one island")
+    with pytest.raises(TraceError, match=message):
+        row.stacked(drawing, ["A"], [["VSS", "A", "Y"]], [["VDD", "A", "Y"]], lift=lift)
+
 def test_length_for_area_is_the_least_on_the_grid(table):
     source = Source(table, {})
     length = source.length_for_area("M1.d", source.rule("Cnt.a"))

@@ -3,7 +3,7 @@
 from reaxt.row import METAL, finish, require, stacked, template
 from reaxt.trace import largest, least
 
-PARAMETERS = {"sites": 9, "wn": 640, "wp": 1000, "wp_out": 300, "l": 130}
+PARAMETERS = {"sites": 9, "wn": 960, "wp": 1000, "wp_out": 400, "l": 130}
 
 GATES = ["X", "Y", "I", "N"]
 NMOS = [["VSS", "X", "XB", "Y", "I"], ["Cin", "I", "N"], ["VSS", "N", "Cout"]]
@@ -17,13 +17,26 @@ def draw(name, source):
     height, rail = const("ROW_H"), names["rail_half"]
     contact, endcap = half(rule("Cnt.a")), rule("M1.c1")
 
-    # rows and tracks
-    stack, top_track = stacked(drawing, GATES, NMOS, PMOS, narrow={("p", 3): source.param("wp_out")})
+    # rows
+    # Leave out the lowest contact row of the X-Y-I PMOS island, so that XB on the upper track passes under its straps.
+    stack, top_track = stacked(drawing, GATES, NMOS, PMOS, narrow={("p", 3): source.param("wp_out")},
+                               lift={("p", 1): 1})
+    nmos_top, pmos_bottom = stack.rows["n"][2], stack.rows["p"][1]
     n_strap_top = stack.span("n", "XB", 1)[1]
     p_strap_bottom, p_strap_top = stack.span("p", "XB", 1)
-    lower = define("lower_track", n_strap_top + rule("M1.b"))
+
+    # tracks between the rows
+    lower = define("lower_track", largest(n_strap_top + rule("M1.b"), nmos_top + rule("Cnt.e")))
     upper = define("upper_track", lower + rule("Cnt.a") + rule("M1.b"))
-    require(upper + rule("Cnt.a") + rule("M1.b") <= p_strap_bottom, drawing, "the upper track meets the PMOS straps")
+    require(lower - rule("Cnt.d") >= nmos_top + rule("Gat.d"), drawing,
+            "the lower track's poly contacts come too close to the NMOS")
+    require(lower + rule("Cnt.a") + rule("Cnt.e") <= pmos_bottom
+            and lower + rule("Cnt.a") + rule("Cnt.d") + rule("Gat.d") <= pmos_bottom,
+            drawing, "the lower track's poly contacts come too close to the PMOS")
+    require(lower + rule("Cnt.a") + rule("M1.b") <= p_strap_bottom, drawing, "the lower track meets the PMOS straps")
+    for net, gap in ((PMOS[1][0], 1), (PMOS[1][-1], 2)):
+        require(upper + rule("Cnt.a") + rule("M1.b") <= stack.span("p", net, gap)[0], drawing,
+                f"the upper track meets the lifted {net} strap")
     require(p_strap_top + rule("M1.b") <= top_track, drawing, "the top track meets the PMOS straps")
     x = stack.x
 
@@ -68,11 +81,11 @@ def draw(name, source):
     # Cin
     drawing.label("Cin", stack.strap("n", "Cin", 2, width=names["pin_w"]))
 
-    # N to the output inverter over the upper track
+    # N to the output inverter over the lower track
     stack.strap("n", "N", 3, up_to=p_strap_top)
     n_gate = define("n_gate_contact", x("n", "VSS", 3))
-    stack.gate_contact(3, n_gate, upper, "N")
-    drawing.rect(METAL, x("n", "N", 3) - contact, upper, n_gate, upper + rule("Cnt.a"), "N")
+    stack.gate_contact(3, n_gate, lower, "N")
+    drawing.rect(METAL, x("n", "N", 3) - contact, lower, n_gate, lower + rule("Cnt.a"), "N")
 
     # pins
     return finish(drawing, x("n", "Cout", 4) + stack.edge + names["activ_side"], ["X", "Y", "Cin"], ["Cout"])

@@ -21,10 +21,10 @@ Cout = (X xor Y) ? NOT Cin : X. The table is the one recomputed from the circuit
 
 | Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
 |---|---|---|---|---|
-| X | input | 0.2132 | 0.34 | Drives the input inverter and the XOR's PMOS source |
-| Y | input | 0.2132 | | Gate of both XOR pass devices |
-| Cin | input | | 0.2176 | Source of the multiplexer's NMOS; it is also the adder's Sum, which the block wires from this net |
-| Cout | output | | 0.3196 | Output inverter |
+| X | input | 0.2548 | 0.34 | Drives the input inverter and the XOR's PMOS source |
+| Y | input | 0.2548 | | Gate of both XOR pass devices |
+| Cin | input | | 0.3264 | Source of the multiplexer's NMOS; it is also the adder's Sum, which the block wires from this net |
+| Cout | output | | 0.4624 | Output inverter |
 | VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
 
 The areas are the drawn gate and diffusion areas that each pin reaches, as the LEF gives them in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`. Cin reaches no gate, so its LEF pin carries a diffusion area only.
@@ -42,11 +42,11 @@ The paper's figure is missing from the text, so the circuit is reconstructed fro
 | Carry multiplexer | `XNM`, `XPM` | N = I ? Cin : XB: an NMOS gated by I passes Cin, a PMOS gated by I passes XB |
 | Output inverter | `XNO`, `XPO` | Cout = NOT N |
 
-Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long, except the output inverter's PMOS `XPO`, which is 0.3 um wide to put the inverter's trip point between the weakest levels of N. I is one threshold low when X = 0 and Y = 1, and one threshold high when X = 0 and Y = 0, so N can be a degraded level. The output inverter restores it, so Cout is full swing. In the schematic walk (`make study`) every AXA1 transition is valid 20 ns after it at tt and ss, while each XNOR-based adder misses 4 to 10 of its 64 transitions there. No delay has been measured yet.
+Every NMOS (`sg13_lv_nmos`) is 0.96 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long, except the output inverter's PMOS `XPO`, which is 0.4 um wide to put the inverter's trip point between the weakest levels of N. The NMOS are as wide as the row allows, so that the high that N takes through two NMOS after 010 to 011 is read in time on slow silicon at 25 C. I is one threshold low when X = 0 and Y = 1, and one threshold high when X = 0 and Y = 0, so N can be a degraded level. The output inverter restores it, so Cout is full swing. In the schematic walk (`make study`) every AXA1 transition is valid 20 ns after it at tt and ss, while each XNOR-based adder misses 4 to 10 of its 64 transitions there. No delay has been measured yet.
 
 ## Layout
 
-The cell is 9 sites wide, 4.32 um by 3.78 um (16.33 um2), 0.35 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in one poly column each, in the order X, Y, I, N from the left. The NMOS row holds three diffusion islands and the PMOS row four. The output PMOS island is 0.3 um high (the parameter `wp_out`) from the bottom of the PMOS row, so that its one contact per column lies on the row's lowest contact row and every strap stays where the full-height island had it. I reaches its gate from both rows, with poly contacts on a track above the PMOS row and on a track between the rows. X reaches its gate through a poly contact above the PMOS row, moved Gat.b clear of the Y gate, and Y through a pad between the rows beside the XB strap. Pin shapes are at least 0.21 um wide (V1.a plus twice V1.c), so that a router can drop a Via1 on them.
+The cell is 9 sites wide, 4.32 um by 3.78 um (16.33 um2), 0.35 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in one poly column each, in the order X, Y, I, N from the left. The NMOS row holds three diffusion islands and the PMOS row four. The NMOS row is 0.96 um high, which leaves its top NW.d (0.31 um) below the NWell's bottom edge, where the kit's cells have it. The output PMOS island is 0.4 um high (the parameter `wp_out`) from the bottom of the PMOS row, so that its one contact per column lies on the row's lowest contact row and every strap stays where the full-height island had it. Two tracks run between the rows. The lower one holds the poly contacts of Y, of I from the NMOS side and of N, Cnt.e above the NMOS. The upper one carries XB from the input inverter to the multiplexer's PMOS source, under the straps of the X-Y-I PMOS island, which leaves out its lowest contact row to make room. I also reaches its gate from the PMOS side through a poly contact on a track above the PMOS row. X reaches its gate through a poly contact above the PMOS row, moved Gat.b clear of the Y gate, and Y through a pad between the rows beside the XB strap. Pin shapes are at least 0.21 um wide (V1.a plus twice V1.c), so that a router can drop a Via1 on them.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 
@@ -58,7 +58,7 @@ The figures below come from the run `signoff run signoff/reaxt.toml` on the layo
 |---|---|
 | drc, abutment | no violation, alone between taps and beside kit cells in both flips |
 | lvs | 8 devices and 6 ports match the schematic `cells/reaxt_axa1_1/reaxt_axa1_1.spice` |
-| pex | 4.12 fF of wiring capacitance |
+| pex | 3.95 fF of wiring capacitance |
 | lef, original | pass |
 | logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, read at the 20 ns vector time with signoff's 2 fF load on Cout |
 | liberty, arcs | pass at tt and ss: every delay and slew that signoff simulates again lies within its bound, and so do the pin capacitances, leakage states and energies |
