@@ -1,35 +1,43 @@
 """reaxt_axa2_1 layout."""
 
 from reaxt import front
-from reaxt.row import finish, require, stacked, template
+from reaxt.row import METAL, finish, require, template
 
-PARAMETERS = {"sites": 7, "wn": 640, "wp": 1000, "l": 130}
+PARAMETERS = {"sites": 8, "wn": 640, "wp": 1000, "l": 500}
 
+# The carry NMOS shares the X source of the XNOR; the carry PMOS stands alone, because no PMOS of the XNOR
+# reaches Cin or Cout.
 GATES = ["X", "Y", "Sum"]
-
-# Keep the XNOR and carry NMOS on islands of their own. Sharing their X source would put the Sum drain
-# between the X column and that source, where neither Metal1 nor poly can lead Sum out.
-NMOS = [["VSS", "X", "XB"], ["X", "Y", "Sum"], ["X", "Sum", "Cout"]]
-PMOS = [["VDD", "X", "XB", "Y", "Sum"], ["Cin", "Sum", "Cout"]]
+NMOS = [["Y", "X", "Sum", "Y", "X", "Sum", "Cout"]]
+PMOS = [["VDD", "X", "SP", "Y", "Sum"], ["Cin", "Sum", "Cout"]]
 
 
 def draw(name, source):
+    rule, half, define = source.rule, source.half, source.define
     drawing = template(name, source)
     names = drawing.names
-    pin = source.half(names["pin_w"])
-    stack, top_track = stacked(drawing, GATES, NMOS, PMOS)
+    contact, pin = half(rule("Cnt.a")), half(names["pin_w"])
+    cap_half = contact + rule("M1.c1")
+
+    # XNOR and its tracks
+    stack, tracks = front.raised(drawing, GATES, NMOS, PMOS)
     x = stack.x
+    drawing.label("Sum", front.jogged(stack, tracks, "Sum", "SP", pin=True))
 
-    # input inverter, XNOR and their tracks
-    tracks = front.draw(stack, top_track, "Sum")
-    drawing.label("Sum", tracks["strap"])
+    # Sum to its column
+    middle = tracks["middle"]
+    sum_gate = define("sum_gate_contact", x("n", "Cout", 3) - pin - rule("M1.b") - cap_half)
+    stack.gate_contact(2, sum_gate, middle, "Sum")
+    require(sum_gate - contact - rule("Cnt.d") >= stack.right[1] + rule("Gat.b"), drawing,
+            "the Sum gate pad meets the Y column")
+    drawing.rect(METAL, x("p", "Sum", 2), middle, sum_gate, middle + rule("Cnt.a"), "Sum")
 
-    # Cin and Cout
+    # Cin pin
     drawing.label("Cin", stack.strap("p", "Cin", 2, width=names["pin_w"]))
-    cout = stack.strap("n", "Cout", 3, width=names["pin_w"], up_to=tracks["p_strap_top"])
-    drawing.label("Cout", cout)
-    require(x("p", "Cin", 2) + pin + source.rule("M1.b") <= x("p", "Cout", 3) - pin, drawing,
-            "the Cin and Cout pins meet")
+    require(x("p", "Sum", 2) + pin + rule("M1.b") <= x("p", "Cin", 2) - pin, drawing, "the Sum and Cin pins meet")
+
+    # Cout straight across
+    drawing.label("Cout", stack.strap("n", "Cout", 3, width=names["pin_w"], up_to=tracks["p_strap_top"]))
 
     # pins
     return finish(drawing, x("n", "Cout", 3) + stack.edge + names["activ_side"], ["X", "Y", "Cin"], ["Sum", "Cout"])

@@ -3,82 +3,101 @@
 from reaxt import front
 from reaxt.row import METAL, finish, require, stacked, template
 
-PARAMETERS = {"sites": 11, "wn": 640, "wp": 1000, "l": 130}
+PARAMETERS = {"sites": 10, "wn": 640, "wp": 1000, "l": 130}
 
 METAL2 = "Metal2.drawing"
-VIA1 = "Via1.drawing"
 
-# The first three columns are AXA2's front end, whose XNOR output is I here. The inverter of I and the
-# sum XNOR follow, and I reaches them on Metal2 over the Cout and Sum straps and the Cin column.
-GATES = ["X", "Y", "I", "Cin", "I"]
-NMOS = [["VSS", "X", "XB"], ["X", "Y", "I"], ["X", "I", "Cout"], ["Sum", "Cin", "I"], ["IB", "I", "VSS"]]
-PMOS = [["VDD", "X", "XB", "Y", "I"], ["Cin", "I", "Cout"], ["Sum", "Cin", "IB", "I", "VDD"]]
+# The carry multiplexer follows the XNOR, so that X reaches its PMOS along the upper track, and the sum XNOR and
+# the inverter of I come last, sharing their PMOS IB. I joins its four places on one Metal2 jumper: the XNOR's
+# two drains, the sum XNOR's NMOS source and the inverter's column.
+GATES = ["X", "Y", "IB", "Cin", "I"]
+NMOS = [["Y", "X", "I", "Y", "X"], ["Cout", "IB", "Cin"], ["Sum", "Cin", "I"], ["IB", "I", "VSS"]]
+PMOS = [["VDD", "X", "IP", "Y", "I"], ["X", "IB", "Cout"], ["Sum", "Cin", "IB", "I", "VDD"]]
 
 
 def draw(name, source):
-    rule, param, half, define = source.rule, source.param, source.half, source.define
+    rule, half, define = source.rule, source.half, source.define
     drawing = template(name, source)
     names = drawing.names
     height, rail = source.const("ROW_H"), names["rail_half"]
-    contact, endcap, pin = half(rule("Cnt.a")), rule("M1.c1"), half(names["pin_w"])
-    via = half(rule("V1.a"))
-
-    # Hold the gap after Y open, so that the upper I contact clears the Cin strap beside it.
+    contact, pin = half(rule("Cnt.a")), half(names["pin_w"])
+    cap_half = contact + rule("M1.c1")
+    via_half = half(rule("V1.a"))
     to_contact = rule("Cnt.f") + contact
-    i_gap = define("i_gap", rule("Gat.b") + rule("Cnt.d") + contact + contact + endcap + rule("M1.b") + pin + to_contact)
-    stack, top_track = stacked(drawing, GATES, NMOS, PMOS, {2: i_gap})
+
+    # Hold the gap before the Cin column open for the Cin rise between the Cout drop and the Sum strap.
+    cin_gap = define("cin_gap", to_contact + contact + rule("M1.b") + contact + contact + rule("M1.b") + pin
+                     + to_contact)
+    stack, top_track = stacked(drawing, GATES, NMOS, PMOS, {3: cin_gap})
     x = stack.x
 
-    # input inverter, first XNOR and their tracks
-    tracks = front.draw(stack, top_track, "I")
-    lower, p_strap_bottom, p_strap_top = tracks["lower"], tracks["p_strap_bottom"], tracks["p_strap_top"]
+    # XNOR and its tracks
+    tracks = front.lifted(stack, "I", "IP")
+    lower, upper, p_strap_top = tracks["lower"], tracks["upper"], tracks["p_strap_top"]
+
+    # X on to the carry PMOS
+    stack.strap("p", "X", 2, down_to=upper)
+    drawing.rect(METAL, x("n", "X", 2), upper, x("p", "X", 2) + contact, upper + rule("Cnt.a"), "X")
+
+    # Cout over the lower track
+    pin_cout = stack.strap("n", "Cout", 2, width=names["pin_w"], up_to=lower + rule("Cnt.a"))
+    stack.strap("p", "Cout", 3, down_to=lower)
+    drawing.rect(METAL, x("n", "Cout", 2), lower, x("p", "Cout", 3) + contact, lower + rule("Cnt.a"), "Cout")
+    drawing.label("Cout", pin_cout)
+    require(x("n", "X", 2) + pin + rule("M1.b") <= x("n", "Cout", 2) - pin, drawing, "the X and Cout pins meet")
 
     # supplies at the right
     stack.strap("n", "VSS", 5, down_to=-rail)
     stack.strap("p", "VDD", 5, up_to=height + rail)
 
-    # Cin up to the top track and along it to its column
-    pin_cin = stack.strap("p", "Cin", 2, width=names["pin_w"], up_to=top_track + rule("Cnt.a"))
-    drawing.label("Cin", pin_cin)
-    require(tracks["high"] + contact + endcap + rule("M1.b") <= x("p", "Cin", 2) - pin, drawing,
-            "the upper I contact meets the Cin strap")
-    # Keep the Cin run along the VDD rail under 1 um (M1.e) by joining its column with a poly pad from just past the I column.
-    cin_gate = define("cin_gate_contact", stack.right[2] + rule("Gat.b") + rule("Cnt.d") + contact)
-    stack.gate_contact(3, cin_gate, top_track, "Cin")
-    drawing.rect(METAL, x("p", "Cin", 2) - pin, top_track, cin_gate + contact + endcap, top_track + rule("Cnt.a"), "Cin")
-
-    # Cout and Sum straight across
-    drawing.label("Cout", stack.strap("n", "Cout", 3, width=names["pin_w"], up_to=p_strap_top))
+    # Sum straight across
     drawing.label("Sum", stack.strap("n", "Sum", 3, width=names["pin_w"], up_to=p_strap_top))
-    require(x("n", "Cout", 3) + pin + rule("M1.b") <= x("n", "Sum", 3) - pin, drawing, "the Cout and Sum pins meet")
 
-    # I to the inverter's column on the lower track, its pad under the IB strap
-    i_right = define("i_right_contact", stack.right[3] + rule("Gat.b") + rule("Cnt.d") + contact)
-    stack.gate_contact(4, i_right, lower, "I", caps="ends")
-    require(i_right + contact + rule("M1.b") <= x("n", "IB", 4) - contact, drawing,
-            "the second I contact meets the IB strap")
+    # Cin to a pad under the Sum strap
+    cin_gate = define("cin_gate_contact", x("p", "Cout", 3) + contact + rule("M1.b") + contact)
+    stack.gate_contact(3, cin_gate, lower, "Cin", caps="ends")
+    require(cin_gate + contact + rule("M1.b") <= x("n", "Sum", 3) - pin, drawing, "the Cin contact meets the Sum strap")
+    pin_cin = stack.strap("n", "Cin", 3, width=names["pin_w"])
+    n_top = stack.span("n", "Cin", 3)[1]
+    drawing.rect(METAL, x("n", "Cin", 3), n_top - rule("Cnt.a"), cin_gate + contact, n_top, "Cin")
+    drawing.rect(METAL, cin_gate - contact, n_top - rule("Cnt.a"), cin_gate + contact, lower, "Cin")
+    drawing.label("Cin", pin_cin)
 
-    # I on a Via1 over the sum XNOR's NMOS source
-    via_bottom = define("via_low_bottom", lower)
-    i_strap_top = define("i_strap_top", via_bottom + rule("V1.a") + rule("V1.c1"))
-    stack.strap("n", "I", 4, width=names["pin_w"], up_to=i_strap_top)
-    drawing.rect(VIA1, x("n", "I", 4) - via, via_bottom, x("n", "I", 4) + via, via_bottom + rule("V1.a"))
+    # IB down to the inverter
+    stack.strap("p", "IB", 4, down_to=upper)
+    stack.strap("n", "IB", 4, up_to=upper + rule("Cnt.a"))
+    drawing.rect(METAL, x("p", "IB", 4) - contact, upper, x("n", "IB", 4) + contact, upper + rule("Cnt.a"), "IB")
 
-    # IB from the NMOS up and over to the shared PMOS drain
-    ib_track = define("ib_track", i_strap_top + rule("M1.b"))
-    require(ib_track + rule("Cnt.a") + rule("M1.b") <= p_strap_bottom, drawing, "the IB track meets the PMOS straps")
-    stack.strap("n", "IB", 4, up_to=ib_track + rule("Cnt.a"))
-    stack.strap("p", "IB", 4, down_to=ib_track)
-    drawing.rect(METAL, x("p", "IB", 4) - contact, ib_track, x("n", "IB", 4) + contact, ib_track + rule("Cnt.a"), "IB")
+    # Reach the IB column over the top track from a pad that runs past the Cout strap, which keeps the run along the
+    # VDD rail under the 1 um of M1.e.
+    ib_gate = define("ib_gate_contact", stack.left[3] - rule("Gat.b") - rule("Cnt.d") - contact)
+    stack.gate_contact(2, ib_gate, top_track, "IB")
+    stack.strap("p", "IB", 4, up_to=top_track + rule("Cnt.a"))
+    drawing.rect(METAL, ib_gate - cap_half, top_track, x("p", "IB", 4) + contact, top_track + rule("Cnt.a"), "IB")
+    require(p_strap_top + rule("M1.b") <= top_track, drawing, "the top track meets the PMOS straps")
 
-    # I on a Via1 over the XNOR's PMOS drain, and Metal2 between the two vias
-    via_high = define("via_high_bottom", p_strap_bottom + rule("V1.c1"))
-    drawing.rect(VIA1, x("p", "I", 2) - via, via_high, x("p", "I", 2) + via, via_high + rule("V1.a"))
-    wire = via + rule("Mn.c")
-    drawing.rect(METAL2, x("p", "I", 2) - via - rule("Mn.c1"), via_high - rule("Mn.c"), x("n", "I", 4) + wire,
-                 via_high + rule("V1.a") + rule("Mn.c"), "I")
-    drawing.rect(METAL2, x("n", "I", 4) - wire, via_bottom - rule("Mn.c1"), x("n", "I", 4) + wire,
-                 via_high + rule("V1.a") + rule("Mn.c"), "I")
+    # I at the sum XNOR
+    stack.strap("n", "I", 4, width=names["pin_w"])
+    front.via(drawing, x("n", "I", 4), tracks["n_via"])
+
+    # Land I on the inverter's column right of the IB strap, long enough for M1.d, as only Metal2 joins it.
+    i_gate = define("i_gate_contact", x("n", "IB", 4) + contact + rule("M1.b") + pin)
+    stack.gate_contact(4, i_gate, lower, "I", caps="ends")
+    landing_bottom = lower - rule("M1.c1")
+    landing_top = define("i_landing_top", landing_bottom + source.length_for_area("M1.d", names["pin_w"]))
+    drawing.rect(METAL, i_gate - pin, landing_bottom, i_gate + pin, landing_top, "I")
+    front.via(drawing, i_gate, landing_bottom + rule("V1.c1"))
+    require(landing_top + rule("M1.b") <= stack.span("p", "VDD", 5)[0], drawing, "the I landing meets the VDD strap")
+
+    # Join the four vias on Metal2 level with the inverter's via, which leaves the X, Cin and Cout pins free below it.
+    wire = via_half + rule("Mn.c")
+    bar_bottom = define("i_bar_bottom", landing_bottom + rule("V1.c1") - rule("Mn.c"))
+    bar_top = define("i_bar_top", bar_bottom + rule("V1.a") + rule("Mn.c") + rule("Mn.c"))
+    drawing.rect(METAL2, x("n", "I", 1) - wire, bar_bottom, i_gate + via_half + rule("Mn.c1"), bar_top, "I")
+    for low in (x("n", "I", 1), x("n", "I", 4)):
+        drawing.rect(METAL2, low - wire, tracks["n_via"] - rule("Mn.c1"), low + wire, bar_top, "I")
+    drawing.rect(METAL2, x("p", "I", 2) - wire, bar_bottom, x("p", "I", 2) + wire,
+                 tracks["p_via"] + rule("V1.a") + rule("Mn.c1"), "I")
 
     # pins
     return finish(drawing, x("n", "VSS", 5) + stack.edge + names["activ_side"], ["X", "Y", "Cin"], ["Sum", "Cout"])

@@ -6,10 +6,10 @@ REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Ev
 
 | Cell | Function | Devices | Size | Read at |
 |---|---|---|---|---|
-| `reaxt_fa10_1` | Accurate 10-transistor full adder | 10 | 11 sites, 19.96 um2 | 1 us, through `reaxt_rinv_1` |
+| `reaxt_fa10_1` | Accurate 10-transistor full adder | 10 | 10 sites, 18.14 um2 | 1 us, through `reaxt_rinv_1` |
 | `reaxt_axa1_1` | Approximate XOR-based adder AXA1, Cout only (its Sum is the Cin net) | 8 | 9 sites, 16.33 um2 | 20 ns |
-| `reaxt_axa2_1` | Approximate XNOR-based adder AXA2 | 6 | 7 sites, 12.70 um2 | 1 us, through `reaxt_rinv_1` |
-| `reaxt_axa3_1` | Approximate XNOR-based adder AXA3 | 8 | 10 sites, 18.14 um2 | 1 us, through `reaxt_rinv_1` |
+| `reaxt_axa2_1` | Approximate XNOR-based adder AXA2 | 6 | 8 sites, 14.52 um2 | 1 us, through `reaxt_rinv_1` |
+| `reaxt_axa3_1` | Approximate XNOR-based adder AXA3 | 8 | 11 sites, 19.96 um2 | 1 us, through `reaxt_rinv_1` |
 | `reaxt_rinv_1` | Restoring inverter for the reduced-swing outputs | 4 | 7 sites, 12.70 um2 | 20 ns |
 | `reaxt_tap_1` | NWell and substrate ties for the tapless cells | 0 | 1 site | |
 | `reaxt_fill_1`, `_2`, `_4`, `_8` | Rails, wells and implant only | 0 | 1, 2, 4 and 8 sites | |

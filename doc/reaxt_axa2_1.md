@@ -21,14 +21,14 @@ Sum = XNOR(X, Y) and Cout = XNOR(X, Y) ? X : Cin. The table is recomputed from t
 
 | Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
 |---|---|---|---|---|
-| X | input | 0.2132 | 0.4352 | Input inverter, and the source of the XNOR's and the multiplexer's NMOS |
-| Y | input | 0.2132 | | Gate of both XNOR pass devices |
+| X | input | 0.82 | 0.5696 | Gate of one XNOR NMOS and of the PMOS at VDD, and the source of the other XNOR NMOS and of the multiplexer's NMOS |
+| Y | input | 0.82 | 0.2176 | Gate of one XNOR NMOS and of the PMOS at the XNOR node, and the source of the other XNOR NMOS |
 | Cin | input | | 0.34 | Source of the multiplexer's PMOS |
-| Sum | output | 0.2132 | 0.5576 | XNOR node, which also selects the carry multiplexer |
+| Sum | output | 0.82 | 0.5928 | XNOR node, which also selects the carry multiplexer |
 | Cout | output | | 0.5576 | Carry multiplexer |
 | VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
 
-The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X and Cin reach diffusion and Sum reaches gates.
+The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X, Y and Cin reach diffusion and Sum reaches gates.
 
 ## Circuit
 
@@ -44,14 +44,14 @@ Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 
 
 ## Layout
 
-The cell is 7 sites wide, 3.36 um by 3.78 um (12.70 um2), 0.27 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in three poly columns, X, Y and Sum from the left.
+The cell is 8 sites wide, 3.84 um by 3.78 um (14.52 um2), 0.31 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in three poly columns, X, Y and Sum from the left.
 
 | Row | Diffusion islands |
 |---|---|
-| NMOS | VSS X XB, then X Y Sum, then X Sum Cout |
-| PMOS | VDD X XB Y Sum, then Cin Sum Cout |
+| NMOS | Y X Sum Y X Sum Cout |
+| PMOS | VDD X SP Y Sum, then Cin Sum Cout |
 
-Every column order needs a break at both gaps in one row or the other, so the devices alone fix the width at 3.07 um, over 6 sites. The XNOR and carry NMOS could share their X source, but the Sum drain would then sit between the X column and that source, where neither Metal1 nor poly can lead it out, so they stand on islands of their own at no cost in width. X and Sum reach their gates through contacts with end caps above and below, beside the straps that pass them. Pin shapes are at least 0.21 um wide.
+The carry NMOS shares the X source of the XNOR, but the carry PMOS shares no node with the XNOR's PMOS, so one break is the fewest, and with 0.5 um gates the devices alone need 3.67 um, over 7 sites. In the XNOR the link from the X source to the X column crosses the link between the two drains of Sum. Sum therefore leaves its NMOS drain to the left along the top of the row, rises between the Y strap and the X contact, and crosses over that contact on the middle of three tracks between the rows, for which the PMOS row is raised. The gap after X is held at 0.395 um, against 0.38 um for a shared node, to make room for the Y pin, the rise and the X contact. X runs on the lower track and Y on the upper one. Sum goes on over the middle track to its column, and Cout runs straight from the NMOS to the PMOS. Everything is drawn in Metal1 and poly. Pin shapes are at least 0.21 um wide.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 

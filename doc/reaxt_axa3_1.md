@@ -21,14 +21,14 @@ Sum = XNOR(X, Y) AND Cin and Cout = XNOR(X, Y) ? X : Cin. The table is recompute
 
 | Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
 |---|---|---|---|---|
-| X | input | 0.2132 | 0.7584 | Input inverter, and the source of the XNOR's and the multiplexer's NMOS |
-| Y | input | 0.2132 | | Gate of both XNOR pass devices |
+| X | input | 0.82 | 0.5696 | Gate of one XNOR NMOS and of the PMOS at VDD, and the source of the other XNOR NMOS and of the multiplexer's NMOS |
+| Y | input | 0.82 | 0.2176 | Gate of one XNOR NMOS and of the PMOS at the XNOR node, and the source of the other XNOR NMOS |
 | Cin | input | | 0.5576 | Source of the sum gate's NMOS and the multiplexer's PMOS |
 | Sum | output | | 0.5576 | Sum gate |
 | Cout | output | | 0.5576 | Carry multiplexer |
 | VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
 
-The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X and Cin reach diffusion.
+The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X, Y and Cin reach diffusion.
 
 ## Circuit
 
@@ -45,14 +45,14 @@ Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 
 
 ## Layout
 
-The cell is 10 sites wide, 4.80 um by 3.78 um (18.14 um2), 0.38 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in four poly columns, X, Y, I and I from the left, and the two I columns are joined by a poly bar under the NMOS row.
+The cell is 11 sites wide, 5.28 um by 3.78 um (19.96 um2), 0.42 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in four poly columns, X, Y, I and I from the left, and the two I columns are joined by a poly bar under the NMOS row.
 
 | Row | Diffusion islands |
 |---|---|
-| NMOS | XB X VSS, then I Y X I Cout, then Cin I Sum |
-| PMOS | VDD X XB Y I, then Cout I Cin, then Sum I VSS |
+| NMOS | Y X I Y X I Cout, then Sum I Cin |
+| PMOS | VDD X IP Y I, then VSS I Sum, then Cout I Cin |
 
-Two breaks in each row are the fewest that any column order allows, and in every such order all three gaps are breaks. In each of them the NMOS I node lies between the X node and the X gate, so I crosses X on a poly jumper, which takes three tracks between the rows. The gap after X is held at 0.91 um and the gap after Y at 1.185 um, against 0.89 um for a plain break, to make room for the jumper's contact and for the Y pin beside the PMOS Cout connection. The PMOS VSS runs to the rail down a Metal1 channel past the right end of the rows. Pin shapes are at least 0.21 um wide.
+The XNOR, sum and carry PMOS share no node, so two breaks are the fewest, and with 0.5 um gates the devices alone need 5.06 um, over 10 sites. The XNOR is drawn as in AXA2, with I jogging round the X contact on the middle of three tracks between the rows. The carry NMOS shares the X source of the XNOR, and the sum PMOS stands over that shared diffusion, so that its VSS source drops to the rail across NMOS diffusion that holds no contact. A Metal1 channel for VSS past the end of the rows would cost a twelfth site. I reaches the first I column over the upper track on a pad that passes under the VSS drop. Sum and Cout then cross between the two I columns. A poly jumper there would need the end caps of its contacts at their sides, to clear the middle track, and so a gap 0.27 um wider than a plain break, where the cell has 0.205 um to spare. Sum therefore crosses on a Metal2 jumper from a Via1 on its PMOS drain to a Via1 on its NMOS drain, and the LEF lists it under OBS. The jumper runs level with the PMOS via, which leaves the Cout pin and the upper part of the Sum pin free. Cout runs over the middle track, and Cin straight from the NMOS to the PMOS. Pin shapes are at least 0.21 um wide.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 

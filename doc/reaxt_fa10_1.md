@@ -21,14 +21,14 @@ I = XNOR(X, Y), Sum = XNOR(I, Cin) and Cout = I ? X : Cin. The table is recomput
 
 | Pin | Direction | Gate area (um2) | Diffusion area (um2) | Notes |
 |---|---|---|---|---|
-| X | input | 0.2132 | 0.4352 | Input inverter, and the source of the first XNOR's and the multiplexer's NMOS |
-| Y | input | 0.2132 | | Gate of both first-XNOR pass devices |
-| Cin | input | 0.2132 | 0.34 | Gate of the sum XNOR, and the source of the multiplexer's PMOS |
+| X | input | 0.2132 | 0.5576 | Gate of one first-XNOR NMOS and of the PMOS at VDD, and the source of its other NMOS and of the multiplexer's PMOS |
+| Y | input | 0.2132 | 0.2176 | Gate of one first-XNOR NMOS and of the PMOS at I, and the source of its other NMOS |
+| Cin | input | 0.2132 | 0.2176 | Gate of the sum XNOR, and the source of the multiplexer's NMOS |
 | Sum | output | | 0.5576 | Sum XNOR |
 | Cout | output | | 0.5576 | Carry multiplexer |
 | VDD, VSS | supply | | | Metal1 rails, 0.44 um wide, shared by abutment |
 
-The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X and Cin reach diffusion.
+The areas are those that the LEF gives in `ANTENNAGATEAREA` and `ANTENNADIFFAREA`, from the drawn gate and diffusion that each pin reaches. Because the cell passes its inputs through pass devices, X, Y and Cin reach diffusion.
 
 ## Circuit
 
@@ -46,14 +46,14 @@ Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 
 
 ## Layout
 
-The cell is 11 sites wide, 5.28 um by 3.78 um (19.96 um2), 0.42 times the 47.2 um2 of the kit reference adder `kitfa`. The first three columns hold AXA2's front end, X, Y and I, and the inverter of I and the sum XNOR follow in columns Cin and I.
+The cell is 10 sites wide, 4.80 um by 3.78 um (18.14 um2), 0.38 times the 47.2 um2 of the kit reference adder `kitfa`. The gates stand in five poly columns, X, Y, IB, Cin and I from the left: the XNOR, the carry multiplexer, the sum XNOR and the inverter of I.
 
 | Row | Diffusion islands |
 |---|---|
-| NMOS | VSS X XB, then X Y I, then X I Cout, then Sum Cin I, then IB I VSS |
-| PMOS | VDD X XB Y I, then Cin I Cout, then Sum Cin IB I VDD |
+| NMOS | Y X I Y X, then Cout IB Cin, then Sum Cin I, then IB I VSS |
+| PMOS | VDD X IP Y I, then X IB Cout, then Sum Cin IB I VDD |
 
-Every gap is a diffusion break in one row or the other, and the devices alone need 5.16 um, over 10 sites. Between the rows there is room for two tracks, and XB, Cout, Sum and IB each run straight from the NMOS to the PMOS. A search of the column orders with a grid router, over the layouts with three to five diffusion breaks at 10 to 12 sites, found none that routes in Metal1 and poly alone. The router is heuristic, so this is a finding, not a proof. I therefore crosses on one Metal2 jumper, from a Via1 on the first XNOR's PMOS drain to a Via1 on the sum XNOR's NMOS source, and the LEF lists the jumper under OBS. Cin runs along the top track from its pin to a poly pad just past the first I column, which keeps its run along the VDD rail under the 1 um of M1.e. The gap after Y is held at 0.935 um, against 0.89 um for a plain break, so that the upper I contact clears the Cin strap. Pin shapes are at least 0.21 um wide.
+The XNOR's NMOS pair and the carry, sum and inverter NMOS share no node with one another, so three diffusion breaks are the fewest, and the devices alone need 4.60 um, over 9 sites. In the XNOR the link from the X source to the X column crosses the link between the two drains of I. Carrying I round the X contact in Metal1, as AXA2 does, needs three tracks between the rows and, with 0.13 um gates, a first gap of 0.765 um, which would make the cell 11 sites wide. I therefore takes one Metal2 jumper, from a Via1 on each drain of the XNOR, on the sum XNOR's NMOS source and on a landing on the inverter's column, and the LEF lists it under OBS. The jumper runs level with the landing, above the X, Cin and Cout pins, which stay free below it. The carry multiplexer follows the XNOR, so that X runs on from its NMOS source along the upper track to the multiplexer's PMOS without crossing a strap from row to row, and Cout runs on the lower track beneath it. Cin rises from its NMOS source beside the Cout strap to a pad of the Cin column that passes under the Sum strap, for which the gap before the Cin column is held at 1.085 um, against 0.89 um for a plain break. IB reaches its column over the top track from a pad that runs past the Cout strap, which keeps its run along the VDD rail under the 1 um of M1.e; a longer run would need the top track 0.22 um from the rail, and the NWell enclosure of the PMOS leaves no room to lower it. Pin shapes are at least 0.21 um wide.
 
 The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in every row.
 
