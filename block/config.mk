@@ -25,9 +25,9 @@ export POST_FLOORPLAN_TCL = $(REAXT_ROOT)/block/domains.tcl
 export TAPCELL_TCL = $(REAXT_ROOT)/block/tapcell.tcl
 export PDN_TCL = $(REAXT_ROOT)/block/pdn.tcl
 export POST_PDN_TCL = $(REAXT_ROOT)/block/join_vss.tcl
-# Global placement counts the kitfa ring at 64 % of its domain, so it needs a higher density,
-# and it diverges at 0.65 and at 0.75 (GPL-0305).
-export PLACE_DENSITY = 0.7
+# Global placement counts the kitfa ring at 64 % of its domain, so it needs a higher density.
+# With the present cells it diverges (GPL-0305) at 0.6, 0.68, 0.7 and 0.72, and at 0.7 with seeds 2 and 3.
+export PLACE_DENSITY = 0.8
 
 # The slot flip-flops stay as written: the clock tree opens them only while it connects their clocks.
 export PRE_CTS_TCL = $(REAXT_ROOT)/block/cts_open.tcl

@@ -18,13 +18,13 @@ Findings of the design review
    * - 1
      - The carry multiplexer of fa10, AXA2 and AXA3 is selected by the XNOR output I, which is a passed high at X = Y = 1, so after 010 to 110 Cout loses a second threshold. A DC truth table still shows a valid 1.
      - blocks the release
-     - The schematic walk of all 64 transitions at tt, ss and cold ss ran before any of these layouts. It confirms the case (Cout 0.48 V at 20 ns at tt for fa10, 0.45 V after 1 us at cold ss) and finds a second one: a low passed by two PMOS devices into row 100 (0.59 to 0.73 V at 20 ns, never valid at cold ss). Truth tables come from timed walks only. The faithful cells are drawn as they are, read at 1 us through ``reaxt_rinv_1``, and the restored variants follow.
+     - The schematic walk of all 64 transitions at tt, ss and cold ss ran before any of these layouts. It confirmed the case and found a second one, a low passed by two PMOS devices into row 100. Both misread on slow silicon at 25 C, so the cells were redrawn (B12): no low passes two thresholds, and fa10 selects its carry with the full-swing IB. The carry high of AXA2 and AXA3 at X = Y = 1 still passes two NMOS thresholds, through 0.5 um devices. Truth tables come from timed walks only. The cells are read at 1 us through ``reaxt_rinv_1``, and the restored variants follow.
      - ``make study`` (``doc/study/walk_summary.md``, and the study benches on the extracted netlists in ``doc/study/results.md`` and ``doc/study/bench/``), ``tests/test_walk.py``, ``tests/test_study.py``, ``signoff run`` (logic at 1 us); open as ``plan:cell:restored_variants``
    * - 2
      - A keeper in the restoring inverter holds a PMOS-passed low above the trip point at cold ss, and a carry ring with keepers never starts.
      - wrong result
-     - ``reaxt_rinv_1`` has no keeper. Its trip point is placed from the joint mismatch run of finding 11 (0.580 V at tt and 0.529 V at ss), and no trip point separates the XNOR adders' levels at 20 ns at any corner or at cold ss, so the restored variants follow.
-     - ``python -m reaxt.study.window`` (``doc/study/window.md``, trip point and static current at three corners); ``python -m reaxt.study.rings`` (``doc/study/rings.md``): the ``reaxt_rinv_1`` ring and the fa10, AXA2 and AXA3 rings, which restore every stage with it, start at cold ss, and the AXA1 ring starts but its period is not measured there (``plan:corner:ss_cold``)
+     - ``reaxt_rinv_1`` has no keeper. Its trip point is placed from the joint mismatch run of finding 11 (0.580 V at tt and 0.529 V at ss). The library reads the XNOR adders through it at 1 us, and the restored variants follow for 20 ns.
+     - ``python -m reaxt.study.window`` (``doc/study/window.md``, trip point and static current at three corners); ``python -m reaxt.study.rings`` (``doc/study/rings.md``): the ``reaxt_rinv_1`` ring and the fa10, AXA2 and AXA3 rings, which restore every stage with it, and the AXA1 ring all start and are measured at cold ss
    * - 3
      - The kit's ``.spiceinit`` loads models from ``$PDK_ROOT/$PDK``, and this machine sets ``PDK=sky130A``, so ngspice cannot find the SG13G2 models.
      - blocks the release
@@ -68,17 +68,17 @@ Findings of the design review
    * - 11
      - The window ignores the adder's own mismatch. An inverter that fits AXA2's nominal window still misreads 0.9 % of pairs of independent samples at tt, because AXA2's high after 010 to 110 has a sigma of 38 mV.
      - wrong result
-     - The window comes from one joint run of each XNOR adder with ``reaxt_rinv_1``: 10 samples at tt and ss with seeds 1 to 10, only the transitions that set each side, the trip point taken on the same sample's inverter. A ``[[spec]]`` row holds each side to three joint sigmas. At tt, the mean less three sigmas is 72.7 mV (high) and 62.8 mV (low) for fa10, 37.0 and 28.7 mV for AXA2, and 48.5 and 67.6 mV for AXA3, and more at ss. Every sample reads right at tt and ss. The sigma of AXA2's high in this bench is 15.8 mV, not 38 mV, on the extracted netlist with the restoring inverter as its load.
+     - The window comes from one joint run of each XNOR adder with ``reaxt_rinv_1``: 10 samples at tt and ss with seeds 1 to 10, only the transitions that set each side, the trip point taken on the same sample's inverter. A ``[[spec]]`` row holds each side to three joint sigmas. At tt, the mean less three sigmas is 280.0 mV (high) and 296.0 mV (low) for fa10, 255.7 and 266.6 mV for AXA2, and 261.9 and 266.8 mV for AXA3, and at least 265.1 mV at ss. Every sample reads right at tt and ss. The sigma of AXA2's high margin in this bench is 4.8 mV at tt, on the extracted netlist with the restoring inverter as its load.
      - ``signoff run`` (spec rows ``*_high_margin`` and ``*_low_margin``), ``python -m reaxt.study.window`` (``doc/study/window.md``), ``tests/test_window.py`` (margins on stand-in cells just past the trip point, in both orders)
    * - 12
      - Signoff's logic bench applies single-input steps from ideal sources into 2 fF, never 111 to 100, so stated levels pass with 100 mV of slack.
      - degrades
-     - Each XNOR adder's entry sets ``vectors`` to the cyclic 64-vector sequence and ``fixture`` to ``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on every output, and its ``levels`` were read from that bench's waveforms at tt and ss with ``reaxt_rinv_1`` and four ``sg13g2_inv_1`` on every output, rounded outward to 10 mV. The fixtures were later removed (B5), so the logic check again loads each output with 2 fF and passes the same levels with more slack. The window rows (finding 11) hold the levels under the restoring inverter's load.
-     - ``signoff run`` (logic), ``python -m reaxt.study.logic_levels``, ``tests/test_logic_levels.py``
+     - Each XNOR adder's entry sets ``vectors`` to the cyclic 64-vector sequence. Its ``levels`` are the weakest levels at its pins in the shuttle-slot walk (``benches/slot/``, ``reaxt_rinv_1`` and 2 fF on every output) at tt and ss, rounded outward to 10 mV. The logic check loads each output with 2 fF (the fixtures were removed, B5) and holds the same levels with more slack. The window rows (finding 11) hold the levels under the restoring inverter's load.
+     - ``signoff run`` (logic, and the spec rows ``*_slot_misreads``)
    * - 13
      - Cold ss cannot be a sign-off corner of a configuration that lists the faithful cells, because no pair of levels separates their outputs there even at 1 us.
      - blocks the release
-     - Cold ss stays a study corner. Each XNOR adder's datasheet states its operating range, tt and ss at 1 us. The schematic walk and the study benches run cold ss beside tt and ss.
+     - Cold ss stays a study corner. With the present cells the walk separates the levels at cold ss at 1 us, but the nominal window run misreads AXA2 and AXA3 there by under 5 mV. Each XNOR adder's datasheet states its operating range. The schematic walk and the study benches run cold ss beside tt and ss.
      - ``doc/study/walk_summary.md``, ``doc/study/results.md``; open as ``plan:corner:ss_cold``
    * - 14
      - A slot's supply brought in on ``sg13g2_IOPadVdd`` lands on the pad ring's own ``vdd`` bus, which the ring joins to the core supply, so every slot pad meets the core VDD and an adder's few femtojoules are read against the core's picojoules.
@@ -131,7 +131,7 @@ Cases of the second review
    * - S3
      - Nothing holds the restored adders to the shuttle's vector period, so a restored cell that settles in 100 ns passes a 1 us truth table.
      - wrong result
-     - Held. The library states the vector period, 20 ns, and the walk shows that the faithful cells do not settle in it (010 to 110 at tt). Each restored adder must read all 64 transitions correctly after its restoring stage within 20 ns less register delay and setup, at tt and ss.
+     - Held. The library states the vector period, 20 ns, and the walk shows that AXA2 and AXA3 do not settle in it (010 to 110 at tt). Each restored adder must read all 64 transitions correctly after its restoring stage within 20 ns less register delay and setup, at tt and ss.
      - ``doc/study/walk_summary.md``; open as ``plan:cell:restored_variants:vector_period``
 
 Faults found while building the first cells
@@ -179,7 +179,7 @@ Faults found while building the first cells
    * - B7
      - The reduced-swing library's slew thresholds (47 % and 53 %) are 6 % of the supply apart, and its derate of 0.1 multiplies the time between them by ten, so time-step noise of a fast edge shows ten times over. Cout's slew after 010 to 011 of ``reaxt_fa10_1`` (tt, 10 ps, 1 fF, whole path) is 25.7 ps with 20 time points for each vector and 15.9 ps with 2000.
      - wrong result
-     - The thresholds cannot be wider, because at 20 fF and 1 us the highest low is 0.537 V and the lowest high 0.653 V at tt (``doc/library.md``). The characteriser uses signoff's own time points and tolerances, so both read the same noise, and the mean over the side states damps it. Datasheets quote delays, which the noise does not reach.
+     - The thresholds were set when the highest low at 20 fF and 1 us was 0.537 V and the lowest high 0.653 V at tt. The present cells leave 0.311 to 0.835 V there (``doc/library.md``), and the thresholds have not been widened. The characteriser uses signoff's own time points and tolerances, so both read the same noise, and the mean over the side states damps it. Datasheets quote delays, which the noise does not reach.
      - ``signoff run`` (arcs)
    * - B8
      - ``initialize_floorplan`` of OpenROAD 26Q2 writes several overlapping copies of each row, and rows across the gaps, when more than one voltage domain shares a band of rows. The ORFS floorplan step calls it without ``-gap``, and the rows it wrote then were wrong as well.
@@ -197,7 +197,12 @@ Faults found while building the first cells
      - Each input's axis reaches the slowest edge that the library lets reach it at tt and ss (200 ns on the adders' inputs, 4 us on ``reaxt_rinv_1``'s A) and is its ``max_transition``; each output states ``max_capacitance`` and, as ``max_transition``, the least axis among the inputs that it may drive.
      - ``python -m reaxt.characterise.closure`` and ``tests/test_closure.py`` (cases just past each limit, both orders, missing and garbled Liberty), ``python -m reaxt.shuttle.report`` in ``make block`` (no slew, capacitance or fanout violation on a REAXT pin of the routed core); the kit pins past their tables are open as ``plan:block:shuttle_core:kit_slews``
    * - B11
-     - OpenSTA's arrivals through chains of two adders disagree with ngspice by 7 to 78 %. A degraded level that settles near ``reaxt_rinv_1``'s trip point leaves it only just past the trip, where its output moves slowly, which a ramp to the rail does not show; the second adder's Cin is a pass input that passes the inverter's slow edge on; and the first adder's delay differs from its table, whose trials move the other inputs shortly before the change. OpenSTA also takes a pin's slew as the worst of every arc into it, those from constant pins too, so a held input's creeping arc sets the slew of a path that it does not drive.
+     - OpenSTA's arrivals through chains of two adders disagree with ngspice by 11.5 to 65.0 %. A degraded level that settles near ``reaxt_rinv_1``'s trip point leaves it only just past the trip, where its output moves slowly, which a ramp to the rail does not show; the second adder's Cin is a pass input that passes the inverter's slow edge on; and the first adder's delay differs from its table, whose trials move the other inputs shortly before the change. OpenSTA also takes a pin's slew as the worst of every arc into it, those from constant pins too, so a held input's creeping arc sets the slew of a path that it does not drive.
      - wrong result
      - Not fixed: a form with buffered pass inputs is needed (the at-speed step of the plan). The chains take the tied inputs' arcs out of OpenSTA's graph, report every arrival beside ngspice's in ``doc/timing_paths.md``, and ``doc/library.md`` and the datasheets tell users to time such paths by simulation.
      - ``python -m reaxt.characterise.paths`` in ``.ci/run`` (a miss without its row, or a row without a miss, fails), ``tests/test_paths.py``; open as ``plan:cell:restored_variants:path_timing:*``
+   * - B12
+     - Slow silicon at 25 C: fa10, AXA2 and AXA3 misread at 1 us, AXA1 at 20 ns.
+     - wrong result
+     - XNOR without inverter, fa10's carry selected by IB, 0.5 um AXA2 and AXA3 devices, AXA1 resized.
+     - spec rows ``*_slot_misreads``

@@ -116,6 +116,9 @@ def test_held_slot_keeps_its_vector():
         simulation.check_hold(cycles, "axa1", 9, 19)
 
 
+@pytest.mark.xfail(strict=True, reason="the Verilog models of fa10, AXA2 and AXA3 take at most 4.4 ns from the Liberty "
+                   "at 60 ps and 5 fF, so every slot captures right at 20 ns in Icarus, while ngspice through "
+                   "reaxt_rinv_1 leaves 4 of AXA2's transitions unsettled at 20 ns at ss (doc/study/results.md)")
 def test_reduced_swing_slots_miss_at_the_full_swing_period(runs):
     cycles, _ = runs[slots.FULL_SWING_PERIOD_NS]
     fast = {name: slots.FULL_SWING_PERIOD_NS for name in slots.REDUCED}

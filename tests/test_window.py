@@ -27,7 +27,7 @@ def test_reads_follow_the_truth_table():
 
 def test_every_window_transition_of_the_walk_is_applied():
     print("checking that the transitions that set the window are in each sequence")
-    needed = {"reaxt_fa10_1": ["010 > 110", "100 > 110", "110 > 100", "111 > 100"],
+    needed = {"reaxt_fa10_1": ["010 > 110", "100 > 110", "101 > 111", "001 > 011", "101 > 001"],
               "reaxt_axa2_1": ["010 > 110", "100 > 110", "110 > 100", "111 > 100"],
               "reaxt_axa3_1": ["010 > 110", "100 > 110", "011 > 111", "101 > 111", "001 > 101", "111 > 101",
                                "110 > 100"]}

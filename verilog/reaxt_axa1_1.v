@@ -5,8 +5,8 @@ module reaxt_axa1_1 (X, Y, Cin, Cout);
   output Cout;
   assign Cout = (~X & Y & ~Cin) | (X & ~Y & ~Cin) | (X & Y & ~Cin) | (X & Y & Cin);
   specify
-    (X => Cout) = (0.3865, 0.455);
-    (Y => Cout) = (0.4087, 0.4029);
-    (Cin => Cout) = (0.07833, 0.566);
+    (X => Cout) = (0.8028, 0.5181);
+    (Y => Cout) = (0.7379, 0.462);
+    (Cin => Cout) = (0.1028, 0.1903);
   endspecify
 endmodule

@@ -6,10 +6,10 @@ module reaxt_axa2_1 (X, Y, Cin, Sum, Cout);
   assign Sum = (~X & ~Y & ~Cin) | (~X & ~Y & Cin) | (X & Y & ~Cin) | (X & Y & Cin);
   assign Cout = (~X & Y & Cin) | (X & ~Y & Cin) | (X & Y & ~Cin) | (X & Y & Cin);
   specify
-    (X => Sum) = (0.1385, 0.2243);
-    (Y => Sum) = (0.1879, 0.1786);
-    (X => Cout) = (121, 0.1526);
-    (Y => Cout) = (121.1, 106.2);
-    (Cin => Cout) = (0.05305, 0.3047);
+    (X => Sum) = (0.5394, 0.1341);
+    (Y => Sum) = (0.4791, 0.1113);
+    (X => Cout) = (3.877, 0.6728);
+    (Y => Cout) = (4.136, 0.6124);
+    (Cin => Cout) = (0.09859, 0.4343);
   endspecify
 endmodule

@@ -6,11 +6,11 @@ module reaxt_axa3_1 (X, Y, Cin, Sum, Cout);
   assign Sum = (~X & ~Y & Cin) | (X & Y & Cin);
   assign Cout = (~X & Y & Cin) | (X & ~Y & Cin) | (X & Y & ~Cin) | (X & Y & Cin);
   specify
-    (X => Sum) = (97.71, 87.19);
-    (Y => Sum) = (99.63, 88.69);
-    (Cin => Sum) = (0.08498, 0.05504);
-    (X => Cout) = (94.55, 0.1295);
-    (Y => Cout) = (94.62, 83.75);
-    (Cin => Cout) = (0.0577, 0.1021);
+    (X => Sum) = (4.219, 0.6228);
+    (Y => Sum) = (4.426, 0.6097);
+    (Cin => Sum) = (0.05506, 0.06861);
+    (X => Cout) = (4.217, 0.6261);
+    (Y => Cout) = (4.439, 0.5667);
+    (Cin => Cout) = (0.1004, 0.4443);
   endspecify
 endmodule

@@ -6,11 +6,11 @@ module reaxt_fa10_1 (X, Y, Cin, Sum, Cout);
   assign Sum = (~X & ~Y & Cin) | (~X & Y & ~Cin) | (X & ~Y & ~Cin) | (X & Y & Cin);
   assign Cout = (~X & Y & Cin) | (X & ~Y & Cin) | (X & Y & ~Cin) | (X & Y & Cin);
   specify
-    (X => Sum) = (0.5684, 1.208);
-    (Y => Sum) = (0.5418, 1.009);
-    (Cin => Sum) = (0.1783, 1.053);
-    (X => Cout) = (112.5, 0.1693);
-    (Y => Cout) = (113, 96.91);
-    (Cin => Cout) = (0.07317, 0.1547);
+    (X => Sum) = (0.3275, 0.5149);
+    (Y => Sum) = (0.3262, 0.5037);
+    (Cin => Sum) = (0.1809, 0.1373);
+    (X => Cout) = (0.5118, 0.2727);
+    (Y => Cout) = (0.5007, 0.2727);
+    (Cin => Cout) = (0.1142, 0.04797);
   endspecify
 endmodule

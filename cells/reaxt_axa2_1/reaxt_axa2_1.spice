@@ -1,7 +1,7 @@
 * reaxt_axa2_1 schematic
 .subckt reaxt_axa2_1 X Y Cin Sum Cout VDD VSS
 
-* Every device is 0.5 um long, where the lv NMOS threshold is lowest, so that the carry high passed
+* Every device is 0.5 um long, because the lv NMOS threshold falls with channel length, so that the carry high passed
 * through two NMOS thresholds after 010 to 110 still clears the restoring inverter on slow silicon at 25 C.
 
 * XNOR: each NMOS passes one input while the other is high, and the PMOS pair pulls Sum up when both are low

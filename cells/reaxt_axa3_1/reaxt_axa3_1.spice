@@ -1,7 +1,7 @@
 * reaxt_axa3_1 schematic
 .subckt reaxt_axa3_1 X Y Cin Sum Cout VDD VSS
 
-* Every device is 0.5 um long, where the lv NMOS threshold is lowest, so that the highs passed through two
+* Every device is 0.5 um long, because the lv NMOS threshold falls with channel length, so that the highs passed through two
 * NMOS thresholds at X = Y = 1 still clear the restoring inverter on slow silicon at 25 C.
 
 * XNOR: each NMOS passes one input while the other is high, and the PMOS pair pulls I up when both are low

@@ -42,7 +42,7 @@ KIT_REDEFINED = re.compile(r"(?m)^Warning: redefinition of \.subckt sg13g2_\w+, 
 
 # Vectors whose transitions set each side of the window in the schematic walk at 1 us, at tt and ss.
 SEQUENCES = {
-    "reaxt_fa10_1": ("010", "110", "100", "110", "111", "100"),
+    "reaxt_fa10_1": ("010", "110", "100", "110", "111", "101", "111", "001", "011", "101", "001"),
     "reaxt_axa2_1": ("010", "110", "100", "110", "111", "100"),
     "reaxt_axa3_1": ("010", "110", "100", "110", "111", "101", "111", "011", "111", "001", "101"),
 }

@@ -30,7 +30,7 @@ A passed high keeps creeping up through subthreshold conduction, so a pass-trans
 | `reaxt_axa1_1`, `reaxt_rinv_1` (full swing) | 20 ns, the shuttle's vector period | kit logic |
 | `reaxt_fa10_1`, `reaxt_axa2_1`, `reaxt_axa3_1` (reduced swing) | 1 us | `reaxt_rinv_1` on every output |
 
-The reduced-swing cells state the levels that their outputs reach at 1 us (`levels`, the highest 0 and the lowest 1), read from signoff's own logic bench with the cyclic 64-vector sequence and `reaxt_rinv_1` and four `sg13g2_inv_1` on every output. The logic check now holds them to the same pair with signoff's own 2 fF load, and with the longer vector time that their Liberty tables give (see below). Drive every output of these cells into `reaxt_rinv_1` and nothing else. Its trip point is placed between their weakest passed levels at tt and ss, with three joint sigmas of mismatch on each side, and it carries no keeper, because a low passed through a PMOS cannot overcome one at cold ss. No trip point reads them at 20 ns, or at cold ss at any time.
+The reduced-swing cells state the levels that their outputs reach at 1 us (`levels`, the highest 0 and the lowest 1), read from the shuttle-slot walk (`benches/slot/`), with `reaxt_rinv_1` and 2 fF of wire on every output, at tt and ss. The logic check holds them to the same pair with signoff's own 2 fF load, and with the longer vector time that their Liberty tables give (see below). Drive every output of these cells into `reaxt_rinv_1` and nothing else. Its trip point is placed between their weakest passed levels at tt and ss, with three joint sigmas of mismatch on each side, and it carries no keeper, because a low passed through a PMOS cannot overcome one at cold ss. The library states neither 20 ns nor cold ss for these cells. At 20 ns, AXA2 and AXA3 miss some transitions in the schematic walk, and at cold ss the nominal window run misreads AXA2 and AXA3 by a few millivolts at 1 us (`doc/study/walk_summary.md`, `doc/study/window.md`).
 
 | Corner | Process | VDD | Temperature | Role |
 |---|---|---|---|---|
@@ -51,14 +51,14 @@ The derate states every slew of `reaxt_pt` as the 20 to 80 % time of a straight 
 
 | Cell | Highest low at tt (V) | Lowest high at tt (V) | Highest low at ss (V) | Lowest high at ss (V) |
 |---|---|---|---|---|
-| `reaxt_fa10_1` | 0.503 | 0.687 | 0.395 | 0.658 |
-| `reaxt_axa2_1` | 0.537 | 0.653 | 0.434 | 0.619 |
-| `reaxt_axa3_1` | 0.497 | 0.694 | 0.389 | 0.667 |
+| `reaxt_fa10_1` | 0.280 | 0.884 | 0.224 | 0.809 |
+| `reaxt_axa2_1` | 0.311 | 0.835 | 0.240 | 0.840 |
+| `reaxt_axa3_1` | 0.311 | 0.852 | 0.241 | 0.863 |
 | Thresholds, 47 % and 53 % | 0.564 | 0.636 | 0.508 | 0.572 |
 
-AXA2's Cout sets both sides at both corners, its highest low after 110 to 100 and its lowest high after 100 to 110. The levels are read on the characteriser's trials, which walk four vectors ahead of each change. At lighter loads the window is wider (0.420 to 0.767 V at 1 fF and tt).
+The levels are read on the characteriser's trials, which walk four vectors ahead of each change. At lighter loads the window is wider (0.258 to 0.910 V at 1 fF and tt). The window now leaves room for wider thresholds than 47 % and 53 %, which were chosen when the cells' levels passed two thresholds and the window at 20 fF and tt was 0.537 to 0.653 V. They have not been widened.
 
-### Grids and limits
+## Grids and limits
 
 Each table has five loads (1, 2.5, 5, 10 and 20 fF), which reach four `sg13g2_inv_1` (11.5 fF) and a routed net, or `reaxt_rinv_1` (14 fF) and a short net. Every output states the heaviest, 20 fF, as its `max_capacitance`.
 
@@ -66,8 +66,8 @@ An input's slew axis reaches the slowest edge that the library lets reach it, at
 
 | Inputs | Slew axis (ns) | The slowest edges that reach them, at tt and ss (ns) |
 |---|---|---|
-| X, Y and Cin of every adder | 0.01, 0.06, 0.24, 2, 20, 200 | `reaxt_rinv_1` reading a creeping edge: 111.8 and 143.2; AXA1's Cout: 13.5 and 15.4; the kit's buffers: 0.013 to 0.150 |
-| A of `reaxt_rinv_1` | 0.01, 0.06, 0.24, 2, 20, 200, 1000, 4000 | AXA2's Cout: 2690 and 1575 |
+| X, Y and Cin of every adder | 0.01, 0.06, 0.24, 2, 20, 200 | `reaxt_rinv_1` reading a creeping edge: 111.8 and 143.2; AXA1's Cout: 13.5 and 15.2; the kit's buffers: 0.013 to 0.162 |
+| A of `reaxt_rinv_1` | 0.01, 0.06, 0.24, 2, 20, 200, 1000, 4000 | fa10's Cout: 206.9 and 216.7 |
 
 The kit's edges are those that a `sg13g2_buf_4` at 1 fF and a `sg13g2_buf_1` at 20 fF drive into each cell over the cyclic sequence; `make characterise` prints them and fails when an axis does not reach them. Every output states as its `max_transition` the least axis among the inputs that it may drive: 4000 ns for the reduced-swing outputs, which drive `reaxt_rinv_1` and nothing else, and 200 ns for `reaxt_axa1_1` and `reaxt_rinv_1`, which may drive any input. The library's `default_max_transition` is the end of its common axis, 200 ns.
 
@@ -79,13 +79,13 @@ The kit's own tables stop at 2.5074 ns. `reaxt_rinv_1` reading a creeping edge h
 
 A reduced-swing output moves quickly to near its passed level and then creeps on, so it is not a ramp. The library keeps straight ramps in every table and relies on the way the reduced-swing library states a slew: the time through a narrow band, 47 to 53 % of the supply, divided by 0.1, which is the slope of the edge through the middle of the supply. `reaxt_rinv_1`'s trip point (0.580 V at tt and 0.529 V at ss, `doc/reaxt_rinv_1.md`) lies inside that band at both corners, so a ramp of the stated slew crosses the trip point close to when the creeping edge does, and the inverter's tables reach 4 us of such slews. The reasons for this form: signoff's arcs check drives every input with straight ramps (or one waveform for all cells), so tables made from the adders' own waveforms could not be compared by it; the adders give no single waveform for a slew (a Cin edge passes quickly and an X edge creeps, with the same band slew); and restored cells that hold an adder and its restoring stages would still take Cin and X through pass devices from whatever drives them, which is the second of the causes below.
 
-`python -m reaxt.characterise.paths` (`make paths`, in CI) tests the form on chains of two adders of each kind, launched into Cin and into X, with a `reaxt_rinv_1` on every reduced-swing output, between kit flip-flops: OpenSTA on the committed Liberty against ngspice on the netlists of `signoff extract`, at tt and ss (`doc/timing_paths.md`). OpenSTA finds no slew or capacitance violation on a REAXT pin of any chain, but its arrivals disagree with ngspice's by far more than 10 %: 36 to 68 % short for fa10, 22 to 62 % short for AXA3, 7 to 78 % short for AXA2, and 13 to 74 % long for AXA1. Stage by stage, at tt with X=1 and Y=0 and Cin falling, fa10's chain takes 0.83, 2.37 and 3.51 ns in the first adder, the restoring stage and the second adder, where OpenSTA gives 0.34, 1.08 and 0.59 ns. Launched into X, with Y=1 and Cin=0 and X rising, it takes 275 ns in the first adder, where OpenSTA gives 176 ns, and the second adder's Cout crosses 112 ns after the restoring stage's output, where OpenSTA gives 28 ns. These runs, and one with an ideal 20 ps ramp in place of the launch flip-flop, point at three causes:
+`python -m reaxt.characterise.paths` (`make paths`, in CI) tests the form on chains of two adders of each kind, launched into Cin and into X, with a `reaxt_rinv_1` on every reduced-swing output, between kit flip-flops: OpenSTA on the committed Liberty against ngspice on the netlists of `signoff extract`, at tt and ss (`doc/timing_paths.md`). OpenSTA finds no slew or capacitance violation on a REAXT pin of any chain, but its arrivals disagree with ngspice's by more than 10 %: 22.3 to 65.0 % short for fa10, 15.4 to 48.1 % short for AXA2, 15.0 to 49.0 % short for AXA3, and 11.5 to 17.6 % long for AXA1 in 10 of its 16 figures. Runs taken stage by stage on the earlier circuits of these cells, whose levels passed two thresholds, pointed at three causes. They have not been repeated on the present circuits.
 
-- A degraded level that settles near the restoring stage's trip point leaves the inverter only just past it, where its output moves slowly. fa10's Cout after Cin falls is a low passed through a PMOS: it crosses 0.6 V 0.83 ns after Q, is at 0.506 V 5 ns later and at 0.455 V 20 ns later, while the trip point is 0.580 V. A ramp with the band's slope runs on to the rail, so the inverter's table is faster than the circuit.
+- A degraded level that settles near the restoring stage's trip point leaves the inverter only just past it, where its output moves slowly. A ramp with the band's slope runs on to the rail, so the inverter's table is faster than the circuit.
 - The second adder's Cin is a pass input. Its Cout follows the restoring stage's slow output through the pass device and charges its load from that weak driver, so it passes the slow edge on. The tables are made with an ideal ramp on the input and do not hold the driver.
-- The first adder's own delay differs from its table (0.83 against 0.34 ns, 275 against 176 ns). Its trials walk four vectors of the cyclic sequence at the vector time of the load, with the other inputs moving before the change, while the chains hold them still from power-up. This was not taken apart further, nor were AXA1's chains, in which OpenSTA is the slower.
+- The first adder's own delay differs from its table. Its trials walk four vectors of the cyclic sequence at the vector time of the load, with the other inputs moving before the change, while the chains hold them still from power-up. AXA1's chains, in which OpenSTA is the slower, were not taken apart.
 
-The launching flip-flop is not a cause: with an ideal 20 ps ramp on Q in its place, the time from Q to the second Cout changes by 0.14 ns at most in the chains tried (fa10 from Cin and X, AXA2 from X and AXA1 from Cin, at tt).
+The launching flip-flop was not a cause on the earlier circuits: with an ideal 20 ps ramp on Q in its place, the time from Q to the second Cout changed by 0.14 ns at most in the chains tried (fa10 from Cin and X, AXA2 from X and AXA1 from Cin, at tt).
 
 Each adder therefore has a row `plan:cell:restored_variants:path_timing:CELL` in `signoff/pending`, and `make paths` fails when a chain misses without its row or a row's chain agrees. Until a form with buffered pass inputs exists (the at-speed step of the plan), time paths through these cells by simulation; their tables serve area, power and the checks that signoff makes.
 

@@ -36,11 +36,10 @@ The paper's figure is missing from the text, so the circuit is reconstructed fro
 
 | Stage | Devices | Choice |
 |---|---|---|
-| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
-| XNOR | `XNI`, `XPI` | Sum = Y ? X : XB: an NMOS gated by Y passes X, a PMOS gated by Y passes XB |
+| XNOR | `XN1`, `XN2`, `XP1`, `XP2` | Sum = XNOR(X, Y): an NMOS gated by X passes Y, an NMOS gated by Y passes X, and two PMOS in series from VDD, gated by X and Y, pull Sum up when both are low |
 | Carry multiplexer | `XNC`, `XPC` | Cout = Sum ? X : Cin: an NMOS gated by Sum passes X, a PMOS gated by Sum passes Cin |
 
-Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. After 010 to 110 the multiplexer's NMOS passes X under a gate that is itself a passed high, so Cout loses two thresholds and creeps up for microseconds (design review, finding 1).
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.5 um long. The XNOR's one degraded level is its high at X = Y = 1, and every low reaches the rail, so the multiplexer's PMOS passes Cin under a full gate and Cout's lows lose one threshold at most. After 010 to 110 and 100 to 110 the multiplexer's NMOS still passes X under a gate that is itself a passed high, so Cout loses two NMOS thresholds and creeps up for microseconds (design review, finding 1). The lv NMOS threshold falls with channel length from its value at 0.13 um, and at 0.5 um that high clears `reaxt_rinv_1` within 1 us on slow silicon at 25 C. The XNOR of an inverter and two pass devices passes a low through a PMOS as well, which puts Cout's low into row 100 two PMOS thresholds above ground.
 
 ## Layout
 
@@ -57,13 +56,13 @@ The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in e
 
 ## Operation
 
-Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change. No restoring inverter reads the cell at 20 ns at any corner, because the 010 to 110 and 100 to 110 transitions do not reach a level above any trip point in that time (schematic walk, `doc/study/walk_summary.md`).
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change, the vector time that the library states for the cell. At 20 ns the schematic walk finds Cout not yet valid after 010 and 100 to 110 and to 111 at tt and ss, a high that has passed two NMOS thresholds (`doc/study/walk_summary.md`).
 
 | Condition | Range |
 |---|---|
 | Vector time | 1 us (`step_ns = 1000`) |
 | Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
-| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.448 V against a highest low of 0.754 V at 1 us, so no trip point reads it |
+| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.517 V and a highest low of 0.387 V at 1 us, and in the nominal window run the high after 100 to 110 lies 4.9 mV below the trip point of `reaxt_rinv_1`, which reads it wrong (`doc/study/window.md`) |
 
 ## Sign-off
 
@@ -73,20 +72,20 @@ The sign-off figures come from `signoff run signoff/reaxt.toml` on the layout th
 |---|---|
 | drc, abutment | no violation, alone between taps and beside kit cells in both flips |
 | lvs | 6 devices and 7 ports match the schematic `cells/reaxt_axa2_1/reaxt_axa2_1.spice` |
-| pex | 3.30 fF of wiring capacitance |
+| pex | 3.63 fF of wiring capacitance |
 | lef, original | pass |
 | logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, with signoff's 2 fF load on each output, the levels below, and the vector time that the Liberty gives at that load (at least 1 us) |
 | spec | the window margins below |
 | liberty, arcs | pass at tt and ss: every delay and slew that signoff simulates again lies within its bound, and so do the pin capacitances, leakage states and energies |
 
-The levels below were read by `python -m reaxt.study.logic_levels reaxt_axa2_1` from signoff's logic bench as it ran before the cell had a Liberty file, with 1 us per vector and `reaxt_rinv_1` and four `sg13g2_inv_1` on each output, 900 ns into each vector. The stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners.
+The levels below are the highest low and the lowest high at each output pin in the shuttle-slot walk, `benches/slot/reaxt_axa2_1.sp`, as `signoff run signoff/reaxt.toml` ran it at tt (1.2 V, 25 C) and ss (1.08 V, 125 C) on the working tree that redrew the adders on top of commit 7f1ccb8. The walk loads each output with 2 fF of wire and `reaxt_rinv_1`, holds every vector 1 us and reads 0.5 ns before the next change. The stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners. The logic check holds the same pair with signoff's own 2 fF load, under which the levels lie further out.
 
 | Output | Corner | Highest 0 (V) | Where | Lowest 1 (V) | Where | Stated levels (V) |
 |---|---|---|---|---|---|---|
-| Sum | tt | 0.280 | 111 > 101 | 0.917 | 101 > 111 | 0.29, 0.84 |
-| Sum | ss | 0.221 | 000 > 101 | 0.846 | 101 > 111 | 0.29, 0.84 |
-| Cout | tt | 0.551 | 111 > 100 | 0.647 | 100 > 110 | 0.56, 0.62 |
-| Cout | ss | 0.432 | 110 > 100 | 0.621 | 100 > 110 | 0.56, 0.62 |
+| Sum | tt | 0.000 | 111 > 101 | 1.023 | 101 > 110 | 0.01, 0.97 |
+| Sum | ss | 0.000 | 111 > 011 | 0.978 | 101 > 111 | 0.01, 0.97 |
+| Cout | tt | 0.306 | 111 > 100 | 0.845 | 100 > 110 | 0.31, 0.84 |
+| Cout | ss | 0.231 | 111 > 100 | 0.862 | 100 > 110 | 0.31, 0.84 |
 
 ## Window and readout yield
 
@@ -94,8 +93,8 @@ The restoring inverter's window is a specification row of the project's own benc
 
 | Corner | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield at 1 us |
 |---|---|---|---|---|---|---|---|
-| tt | 84.4 | 15.8 | 37.0 | 43.7 | 5.0 | 28.7 | 10 of 10 samples |
-| ss | 111.9 | 15.7 | 64.9 | 111.4 | 4.4 | 98.3 | 10 of 10 samples |
+| tt | 270.0 | 4.8 | 255.7 | 278.7 | 4.0 | 266.6 | 10 of 10 samples |
+| ss | 340.4 | 4.5 | 327.0 | 303.7 | 4.0 | 291.8 | 10 of 10 samples |
 
 The readout yield is the share of mismatch samples in which the inverters read every one of these transitions right. Ten samples can show a yield below 100 % but cannot bound the yield near 100 %. The mean less three sigmas from ten samples is an estimate, not a bound.
 
@@ -106,24 +105,24 @@ The figures below are read from `lib/tt/reaxt_pt_typ_1p20V_25C.lib` and `lib/ss/
 
 | Arc | Sense | Rise at tt (ns) | Fall at tt (ns) | Rise at ss (ns) | Fall at ss (ns) | Rise energy at tt (fJ) | Fall energy at tt (fJ) |
 |---|---|---|---|---|---|---|---|
-| X to Sum | non unate | 0.1385 | 0.2243 | 0.2952 | 0.4167 | 1.26 | 0.1854 |
-| Y to Sum | non unate | 0.1879 | 0.1786 | 0.3364 | 0.3315 | 3.779 | -1.348 |
-| X to Cout | positive unate | 121 | 0.1526 | 94.1 | 0.2409 | -2.453 | 2.139 |
-| Y to Cout | positive unate | 121.1 | 106.2 | 94.31 | 67.39 | 1.059 | 0.7317 |
-| Cin to Cout | positive unate | 0.05305 | 0.3047 | 0.06789 | 0.4883 | -4.632 | -2.521 |
+| X to Sum | non unate | 0.5394 | 0.1341 | 0.7997 | 0.2194 | 3.704 | 4.509 |
+| Y to Sum | non unate | 0.4791 | 0.1113 | 0.7155 | 0.1778 | 3.656 | 2.825 |
+| X to Cout | positive unate | 3.877 | 0.6728 | 3.897 | 1.042 | -3.63 | 8.02 |
+| Y to Cout | positive unate | 4.136 | 0.6124 | 4.163 | 0.9578 | -0.6639 | 5.495 |
+| Cin to Cout | positive unate | 0.09859 | 0.4343 | 0.1793 | 0.7379 | -5.071 | -2.229 |
 
 | Pin | Capacitance at tt (fF) | Capacitance at ss (fF) | Input slews, `max_transition` (ns) |
 |---|---|---|---|
-| X | 7.204 | 7.125 | 0.01 to 200 |
-| Y | 2.409 | 2.319 | 0.01 to 200 |
-| Cin | 1.902 | 2.006 | 0.01 to 200 |
+| X | 13.9 | 13.52 | 0.01 to 200 |
+| Y | 9.634 | 9.322 | 0.01 to 200 |
+| Cin | 3.35 | 3.334 | 0.01 to 200 |
 
 | Output | `max_capacitance` (fF) | `max_transition` (ns) | Slowest slew at `max_capacitance`, tt and ss (ns) |
 |---|---|---|---|
-| Sum | 20 | 4000 | 123.5 and 125 |
-| Cout | 20 | 4000 | 2690 and 1575 |
+| Sum | 20 | 4000 | 106.1 and 107.8 |
+| Cout | 20 | 4000 | 205.6 and 209.7 |
 
-The mean leakage over the input states is 94.37 pW at tt and 646.5 pW at ss.
+The mean leakage over the input states is 385.6 pW at tt and 2467 pW at ss.
 <!-- End of the generated section. -->
 
 <!-- Generated by python -m reaxt.study.results from the study benches; do not edit this section. -->
@@ -133,16 +132,16 @@ These figures come from the study benches (`doc/study/results.md`), which walk a
 
 | Figure | 20 ns | Ratio to kitfa | 1 us | Ratio to kitfa |
 |---|---|---|---|---|
-| Mean energy per transition (fJ) | 84.27 | 1.59 | 599 | 11.02 |
-| Worst energy per transition (fJ) | 220 | 1.69 | 7453 | 56.78 |
-| Worst Cout delay to a full-swing level (ps) | 3807 | 11.96 | 524119 | 1631.63 |
-| Transitions whose Cout does not settle | 8 | - | 0 | - |
-| Lowest high at the pins (V) | 0.460 | - | 0.661 | - |
-| Highest low at the pins (V) | 0.764 | - | 0.536 | - |
+| Mean energy per transition (fJ) | 98.99 | 1.87 | 180 | 3.30 |
+| Worst energy per transition (fJ) | 442 | 3.40 | 775 | 5.90 |
+| Worst Cout delay to a full-swing level (ps) | 18031 | 56.66 | 18067 | 56.24 |
+| Transitions whose Cout does not settle | 0 | - | 0 | - |
+| Lowest high at the pins (V) | 0.632 | - | 0.851 | - |
+| Highest low at the pins (V) | 0.430 | - | 0.303 | - |
 
-The mean leakage over the 8 input states is 0.43 nW (0.65 of `kitfa`'s), with 59.5 nA drawn by the load. The cell covers 12.70 um2 (0.27 of `kitfa`'s), and 38.10 um2 (0.81) with its 2 restoring stages.
+The mean leakage over the 8 input states is 0.736 nW (1.11 of `kitfa`'s), with 5.06 nA drawn by the load. The cell covers 14.52 um2 (0.31 of `kitfa`'s), and 39.92 um2 (0.85) with its 2 restoring stages.
 <!-- End of the study section. -->
 
 ## Notes
 
-The Liberty delays come from ideal ramps, which are optimistic for a weak driver, because X and Cin load their drivers through pass devices (see the pin capacitances above). The study benches therefore drive the cell with kit buffers. The tables describe the cell alone, so the input capacitance of `reaxt_rinv_1` (14 fF) belongs to the load of every output.
+The Liberty delays come from ideal ramps, which are optimistic for a weak driver, because X, Y and Cin load their drivers through pass devices (see the pin capacitances above). The study benches therefore drive the cell with kit buffers. The tables describe the cell alone, so the input capacitance of `reaxt_rinv_1` (14 fF) belongs to the load of every output.

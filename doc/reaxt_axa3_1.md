@@ -36,12 +36,11 @@ The paper's figure is missing from the text, so the circuit is reconstructed fro
 
 | Stage | Devices | Choice |
 |---|---|---|
-| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
-| XNOR | `XNI`, `XPI` | I = Y ? X : XB: an NMOS gated by Y passes X, a PMOS gated by Y passes XB |
+| XNOR | `XN1`, `XN2`, `XP1`, `XP2` | I = XNOR(X, Y): an NMOS gated by X passes Y, an NMOS gated by Y passes X, and two PMOS in series from VDD, gated by X and Y, pull I up when both are low |
 | Sum gate | `XNS`, `XPS` | Sum = I ? Cin : 0: an NMOS gated by I passes Cin, a PMOS gated by I passes VSS |
 | Carry multiplexer | `XNC`, `XPC` | Cout = I ? X : Cin: an NMOS gated by I passes X, a PMOS gated by I passes Cin |
 
-Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. I is a passed level, so the Sum gate and the multiplexer pass under a degraded gate, and the PMOS that passes VSS leaves a low one threshold above ground (design review, finding 1).
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.5 um long. The XNOR's one degraded level is its high at X = Y = 1, and every low reaches the rail, so the PMOS devices pass under a full gate and every low loses one threshold at most. At X = Y = 1 the Sum gate passes Cin and the multiplexer passes X through NMOS under a gate that is itself a passed high, so Sum at 111 and Cout at 110 and 111 lose two NMOS thresholds and creep up for microseconds (design review, finding 1). The lv NMOS threshold falls with channel length from its value at 0.13 um, and at 0.5 um those highs clear `reaxt_rinv_1` within 1 us on slow silicon at 25 C.
 
 ## Layout
 
@@ -58,13 +57,13 @@ The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in e
 
 ## Operation
 
-Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change. No restoring inverter reads the cell at 20 ns at any corner, because Cout after 010 to 110 and Sum after 011 to 111 do not reach a level above any trip point in that time (schematic walk, `doc/study/walk_summary.md`).
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change, the vector time that the library states for the cell. At 20 ns the schematic walk finds Cout after 010 and 100 to 110, or Sum after 011, 100 and 101 to 111, not yet valid at tt, and Cout after 100 to 110 at ss, highs that have passed two NMOS thresholds (`doc/study/walk_summary.md`).
 
 | Condition | Range |
 |---|---|
 | Vector time | 1 us (`step_ns = 1000`) |
 | Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
-| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.350 V against a highest low of 0.634 V at 1 us, so no trip point reads it |
+| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.520 V and a highest low of 0.387 V at 1 us, and in the nominal window run a high lies 1.8 mV below the trip point of `reaxt_rinv_1`, which reads it wrong (`doc/study/window.md`) |
 
 ## Sign-off
 
@@ -74,20 +73,20 @@ The sign-off figures come from `signoff run signoff/reaxt.toml` on the layout th
 |---|---|
 | drc, abutment | no violation, alone between taps and beside kit cells in both flips |
 | lvs | 8 devices and 7 ports match the schematic `cells/reaxt_axa3_1/reaxt_axa3_1.spice` |
-| pex | 4.92 fF of wiring capacitance |
+| pex | 5.21 fF of wiring capacitance |
 | lef, original | pass |
 | logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, with signoff's 2 fF load on each output, the levels below, and the vector time that the Liberty gives at that load (at least 1 us) |
 | spec | the window margins below |
 | liberty, arcs | pass at tt and ss: every delay and slew that signoff simulates again lies within its bound, and so do the pin capacitances, leakage states and energies |
 
-The levels below were read by `python -m reaxt.study.logic_levels reaxt_axa3_1` from signoff's logic bench as it ran before the cell had a Liberty file, with 1 us per vector and `reaxt_rinv_1` and four `sg13g2_inv_1` on each output, 900 ns into each vector. The stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners.
+The levels below are the highest low and the lowest high at each output pin in the shuttle-slot walk, `benches/slot/reaxt_axa3_1.sp`, as `signoff run signoff/reaxt.toml` ran it at tt (1.2 V, 25 C) and ss (1.08 V, 125 C) on the working tree that redrew the adders on top of commit 7f1ccb8. The walk loads each output with 2 fF of wire and `reaxt_rinv_1`, holds every vector 1 us and reads 0.5 ns before the next change. The stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners. The logic check holds the same pair with signoff's own 2 fF load, under which the levels lie further out.
 
 | Output | Corner | Highest 0 (V) | Where | Lowest 1 (V) | Where | Stated levels (V) |
 |---|---|---|---|---|---|---|
-| Sum | tt | 0.508 | 111 > 101 | 0.687 | 101 > 111 | 0.51, 0.66 |
-| Sum | ss | 0.390 | 111 > 101 | 0.664 | 101 > 111 | 0.51, 0.66 |
-| Cout | tt | 0.504 | 110 > 100 | 0.688 | 100 > 110 | 0.51, 0.66 |
-| Cout | ss | 0.387 | 110 > 100 | 0.665 | 100 > 110 | 0.51, 0.66 |
+| Sum | tt | 0.306 | 001 > 101 | 0.866 | 101 > 111 | 0.31, 0.86 |
+| Sum | ss | 0.231 | 001 > 101 | 0.884 | 101 > 111 | 0.31, 0.86 |
+| Cout | tt | 0.307 | 110 > 100 | 0.858 | 100 > 110 | 0.31, 0.85 |
+| Cout | ss | 0.231 | 110 > 100 | 0.876 | 100 > 110 | 0.31, 0.85 |
 
 ## Window and readout yield
 
@@ -95,8 +94,8 @@ The restoring inverter's window is a specification row of the project's own benc
 
 | Corner | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield at 1 us |
 |---|---|---|---|---|---|---|---|
-| tt | 106.7 | 19.4 | 48.5 | 83.6 | 5.3 | 67.6 | 10 of 10 samples |
-| ss | 137.7 | 19.6 | 78.9 | 149.8 | 4.4 | 136.6 | 10 of 10 samples |
+| tt | 280.5 | 6.2 | 261.9 | 274.0 | 2.4 | 266.8 | 10 of 10 samples |
+| ss | 351.6 | 5.8 | 334.3 | 298.8 | 2.2 | 292.1 | 10 of 10 samples |
 
 The readout yield is the share of mismatch samples in which the inverters read every one of these transitions right. Ten samples can show a yield below 100 % but cannot bound the yield near 100 %. The mean less three sigmas from ten samples is an estimate, not a bound.
 
@@ -107,25 +106,25 @@ The figures below are read from `lib/tt/reaxt_pt_typ_1p20V_25C.lib` and `lib/ss/
 
 | Arc | Sense | Rise at tt (ns) | Fall at tt (ns) | Rise at ss (ns) | Fall at ss (ns) | Rise energy at tt (fJ) | Fall energy at tt (fJ) |
 |---|---|---|---|---|---|---|---|
-| X to Sum | non unate | 97.71 | 87.19 | 76.11 | 55.82 | -0.02679 | 2.952 |
-| Y to Sum | non unate | 99.63 | 88.69 | 77.21 | 56.03 | 0.9532 | 1.423 |
-| Cin to Sum | positive unate | 0.08498 | 0.05504 | 0.1854 | 0.07241 | -5.756 | -0.83 |
-| X to Cout | positive unate | 94.55 | 0.1295 | 73.96 | 0.2445 | -2.806 | 3.649 |
-| Y to Cout | positive unate | 94.62 | 83.75 | 74.06 | 53.04 | 2.429 | 1.098 |
-| Cin to Cout | positive unate | 0.0577 | 0.1021 | 0.07858 | 0.2205 | -4.707 | -2.177 |
+| X to Sum | non unate | 4.219 | 0.6228 | 4.19 | 1.091 | -1.399 | 11.26 |
+| Y to Sum | non unate | 4.426 | 0.6097 | 4.393 | 1.061 | -0.5996 | 9.406 |
+| Cin to Sum | positive unate | 0.05506 | 0.06861 | 0.1125 | 0.1077 | -8.399 | 1.617 |
+| X to Cout | positive unate | 4.217 | 0.6261 | 4.165 | 0.9701 | -5.866 | 11.88 |
+| Y to Cout | positive unate | 4.439 | 0.5667 | 4.406 | 0.8875 | -0.7136 | 8.194 |
+| Cin to Cout | positive unate | 0.1004 | 0.4443 | 0.1841 | 0.7549 | -5.084 | -2.217 |
 
 | Pin | Capacitance at tt (fF) | Capacitance at ss (fF) | Input slews, `max_transition` (ns) |
 |---|---|---|---|
-| X | 7.782 | 7.788 | 0.01 to 200 |
-| Y | 2.27 | 2.242 | 0.01 to 200 |
-| Cin | 3.67 | 3.88 | 0.01 to 200 |
+| X | 15.07 | 14.7 | 0.01 to 200 |
+| Y | 10.53 | 10.23 | 0.01 to 200 |
+| Cin | 6.111 | 6.245 | 0.01 to 200 |
 
 | Output | `max_capacitance` (fF) | `max_transition` (ns) | Slowest slew at `max_capacitance`, tt and ss (ns) |
 |---|---|---|---|
-| Sum | 20 | 4000 | 1552 and 844.7 |
-| Cout | 20 | 4000 | 1248 and 729.9 |
+| Sum | 20 | 4000 | 200.6 and 201.3 |
+| Cout | 20 | 4000 | 205.7 and 209.8 |
 
-The mean leakage over the input states is 98.97 pW at tt and 837.7 pW at ss.
+The mean leakage over the input states is 426.7 pW at tt and 2679 pW at ss.
 <!-- End of the generated section. -->
 
 <!-- Generated by python -m reaxt.study.results from the study benches; do not edit this section. -->
@@ -135,16 +134,16 @@ These figures come from the study benches (`doc/study/results.md`), which walk a
 
 | Figure | 20 ns | Ratio to kitfa | 1 us | Ratio to kitfa |
 |---|---|---|---|---|
-| Mean energy per transition (fJ) | 75.10 | 1.42 | 822 | 15.12 |
-| Worst energy per transition (fJ) | 316 | 2.43 | 5167 | 39.36 |
-| Worst Cout delay to a full-swing level (ps) | 8463 | 26.59 | 289645 | 901.69 |
-| Transitions whose Cout does not settle | 6 | - | 0 | - |
-| Lowest high at the pins (V) | 0.480 | - | 0.697 | - |
-| Highest low at the pins (V) | 0.715 | - | 0.497 | - |
+| Mean energy per transition (fJ) | 132 | 2.50 | 285 | 5.25 |
+| Worst energy per transition (fJ) | 627 | 4.82 | 1007 | 7.67 |
+| Worst Cout delay to a full-swing level (ps) | 13492 | 42.40 | 13328 | 41.49 |
+| Transitions whose Cout does not settle | 0 | - | 0 | - |
+| Lowest high at the pins (V) | 0.630 | - | 0.861 | - |
+| Highest low at the pins (V) | 0.430 | - | 0.303 | - |
 
-The mean leakage over the 8 input states is 0.291 nW (0.44 of `kitfa`'s), with 39.2 nA drawn by the load. The cell covers 18.14 um2 (0.38 of `kitfa`'s), and 43.55 um2 (0.92) with its 2 restoring stages.
+The mean leakage over the 8 input states is 0.637 nW (0.96 of `kitfa`'s), with 11.7 nA drawn by the load. The cell covers 19.96 um2 (0.42 of `kitfa`'s), and 45.36 um2 (0.96) with its 2 restoring stages.
 <!-- End of the study section. -->
 
 ## Notes
 
-The Liberty delays come from ideal ramps, which are optimistic for a weak driver, because X and Cin load their drivers through pass devices (see the pin capacitances above). The study benches therefore drive the cell with kit buffers. The tables describe the cell alone, so the input capacitance of `reaxt_rinv_1` (14 fF) belongs to the load of every output.
+The Liberty delays come from ideal ramps, which are optimistic for a weak driver, because X, Y and Cin load their drivers through pass devices (see the pin capacitances above). The study benches therefore drive the cell with kit buffers. The tables describe the cell alone, so the input capacitance of `reaxt_rinv_1` (14 fF) belongs to the load of every output.

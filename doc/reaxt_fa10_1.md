@@ -36,13 +36,12 @@ The paper's figure is missing from the text, so the circuit is reconstructed fro
 
 | Stage | Devices | Choice |
 |---|---|---|
-| Input inverter | `XNXB`, `XPXB` | XB = NOT X |
-| First XNOR | `XNI`, `XPI` | I = Y ? X : XB: an NMOS gated by Y passes X, a PMOS gated by Y passes XB |
+| First XNOR | `XN1`, `XN2`, `XP1`, `XP2` | I = XNOR(X, Y): an NMOS gated by X passes Y, an NMOS gated by Y passes X, and two PMOS in series from VDD, gated by X and Y, pull I up when both are low |
 | Inverter of I | `XNIB`, `XPIB` | IB = NOT I |
 | Sum XNOR | `XNS`, `XPS` | Sum = Cin ? I : IB: an NMOS gated by Cin passes I, a PMOS gated by Cin passes IB |
-| Carry multiplexer | `XNC`, `XPC` | Cout = I ? X : Cin: an NMOS gated by I passes X, a PMOS gated by I passes Cin |
+| Carry multiplexer | `XNC`, `XPC` | Cout = IB ? Cin : X: an NMOS gated by IB passes Cin, a PMOS gated by IB passes X |
 
-Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. After 010 to 110 the multiplexer's NMOS passes X under a gate that is itself a passed high, so Cout loses two thresholds and creeps up for microseconds (design review, finding 1).
+Every NMOS (`sg13_lv_nmos`) is 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide, all 0.13 um long. The first XNOR has one degraded level, its high at X = Y = 1, which its inverter restores, so IB swings from rail to rail and the carry multiplexer passes every level under a full gate. Each output therefore loses at most one threshold: a high passed by an NMOS, or a low passed by a PMOS. The paper's multiplexer is selected by I itself, which passes the carry high after 010 to 110 through two NMOS thresholds and the low into row 100 through two PMOS thresholds (design review, finding 1), and misreads on slow silicon at 25 C.
 
 ## Layout
 
@@ -59,13 +58,13 @@ The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in e
 
 ## Operation
 
-Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change. No restoring inverter reads the cell at 20 ns at any corner, because the 010 to 110 and 100 to 110 transitions do not reach a level above any trip point in that time (schematic walk, `doc/study/walk_summary.md`).
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change, the vector time that the library states for the cell. The cell reaches its levels sooner: in the schematic walk every transition is valid 20 ns after it at tt and ss (`doc/study/walk_summary.md`), but no Liberty table or sign-off row holds it at 20 ns.
 
 | Condition | Range |
 |---|---|
 | Vector time | 1 us (`step_ns = 1000`) |
 | Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
-| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.450 V against a highest low of 0.732 V at 1 us, so no trip point reads it |
+| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.654 V and a highest low of 0.400 V at 1 us, and the nominal window run reads every transition of its bench right (`doc/study/window.md`), with no mismatch run at that corner |
 
 ## Sign-off
 
@@ -75,29 +74,29 @@ The sign-off figures come from `signoff run signoff/reaxt.toml` on the layout th
 |---|---|
 | drc, abutment | no violation, alone between taps and beside kit cells in both flips |
 | lvs | 10 devices and 7 ports match the schematic `cells/reaxt_fa10_1/reaxt_fa10_1.spice` |
-| pex | 5.64 fF of wiring capacitance |
+| pex | 5.14 fF of wiring capacitance |
 | lef, original | pass |
 | logic | all 64 transitions of the cyclic sequence agree with the Verilog model at tt and ss, with signoff's 2 fF load on each output, the levels below, and the vector time that the Liberty gives at that load (at least 1 us) |
 | spec | the window margins below |
 | liberty, arcs | pass at tt and ss: every delay and slew that signoff simulates again lies within its bound, and so do the pin capacitances, leakage states and energies |
 
-The levels below were read by `python -m reaxt.study.logic_levels reaxt_fa10_1` from signoff's logic bench as it ran before the cell had a Liberty file, with 1 us per vector and `reaxt_rinv_1` and four `sg13g2_inv_1` on each output, 900 ns into each vector. The stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners.
+The levels below are the highest low and the lowest high at each output pin in the shuttle-slot walk, `benches/slot/reaxt_fa10_1.sp`, as `signoff run signoff/reaxt.toml` ran it at tt (1.2 V, 25 C) and ss (1.08 V, 125 C) on the working tree that redrew the adders on top of commit 7f1ccb8. The walk loads each output with 2 fF of wire and `reaxt_rinv_1`, holds every vector 1 us and reads 0.5 ns before the next change. The stated pair is the highest 0 rounded up and the lowest 1 rounded down to 10 mV over both corners. The logic check holds the same pair with signoff's own 2 fF load, under which the levels lie further out.
 
 | Output | Corner | Highest 0 (V) | Where | Lowest 1 (V) | Where | Stated levels (V) |
 |---|---|---|---|---|---|---|
-| Sum | tt | 0.288 | 100 > 101 | 0.880 | 110 > 111 | 0.29, 0.80 |
-| Sum | ss | 0.236 | 111 > 101 | 0.807 | 101 > 111 | 0.29, 0.80 |
-| Cout | tt | 0.514 | 110 > 100 | 0.679 | 100 > 110 | 0.52, 0.65 |
-| Cout | ss | 0.397 | 110 > 100 | 0.654 | 100 > 110 | 0.52, 0.65 |
+| Sum | tt | 0.274 | 010 > 110 | 0.890 | 101 > 111 | 0.28, 0.82 |
+| Sum | ss | 0.213 | 010 > 110 | 0.820 | 101 > 111 | 0.28, 0.82 |
+| Cout | tt | 0.274 | 011 > 001 | 0.923 | 000 > 011 | 0.28, 0.85 |
+| Cout | ss | 0.213 | 101 > 001 | 0.853 | 000 > 011 | 0.28, 0.85 |
 
 ## Window and readout yield
 
-The restoring inverter's window is a specification row of the project's own bench, `benches/window/reaxt_fa10_1.sp`. The bench drives the cell from kit buffers through 010, 110, 100, 110, 111 and 100, which holds every transition that sets the highest low or the lowest high of the schematic walk at 1 us. It reads each level 1 us after its transition and finds the trip point of the same sample's inverter. The margin on each side must be at least three joint sigmas, that is, the mean less three sigmas of the per-sample margin must stay above zero. The study runs the same bench with seeds 1 to 10 (`python -m reaxt.study.window`, `doc/study/window.md`), and its figures equal signoff's.
+The restoring inverter's window is a specification row of the project's own bench, `benches/window/reaxt_fa10_1.sp`. The bench drives the cell from kit buffers through 010, 110, 100, 110, 111, 101, 111, 001, 011, 101 and 001, which holds every transition that sets the highest low or the lowest high of the schematic walk at 1 us. It reads each level 1 us after its transition and finds the trip point of the same sample's inverter. The margin on each side must be at least three joint sigmas, that is, the mean less three sigmas of the per-sample margin must stay above zero. The study runs the same bench with seeds 1 to 10 (`python -m reaxt.study.window`, `doc/study/window.md`), and its figures equal signoff's.
 
 | Corner | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield at 1 us |
 |---|---|---|---|---|---|---|---|
-| tt | 107.0 | 11.5 | 72.7 | 78.0 | 5.1 | 62.8 | 10 of 10 samples |
-| ss | 136.8 | 10.5 | 105.2 | 143.1 | 4.5 | 129.5 | 10 of 10 samples |
+| tt | 315.5 | 11.8 | 280.0 | 307.1 | 3.7 | 296.0 | 10 of 10 samples |
+| ss | 298.0 | 11.0 | 265.1 | 316.2 | 3.6 | 305.2 | 10 of 10 samples |
 
 The readout yield is the share of mismatch samples in which the inverters read every one of these transitions right. Ten samples can show a yield below 100 % but cannot bound the yield near 100 %. The mean less three sigmas from ten samples is an estimate, not a bound.
 
@@ -108,25 +107,25 @@ The figures below are read from `lib/tt/reaxt_pt_typ_1p20V_25C.lib` and `lib/ss/
 
 | Arc | Sense | Rise at tt (ns) | Fall at tt (ns) | Rise at ss (ns) | Fall at ss (ns) | Rise energy at tt (fJ) | Fall energy at tt (fJ) |
 |---|---|---|---|---|---|---|---|
-| X to Sum | non unate | 0.5684 | 1.208 | 1.116 | 2.777 | 72.17 | 35.61 |
-| Y to Sum | non unate | 0.5418 | 1.009 | 1.07 | 2.228 | 65.44 | 50.3 |
-| Cin to Sum | non unate | 0.1783 | 1.053 | 0.3351 | 2.278 | 45.35 | 41.22 |
-| X to Cout | positive unate | 112.5 | 0.1693 | 88.22 | 0.3193 | 58.79 | 7.012 |
-| Y to Cout | positive unate | 113 | 96.91 | 88.77 | 62.34 | 31.44 | 20.74 |
-| Cin to Cout | positive unate | 0.07317 | 0.1547 | 0.114 | 0.321 | 26.77 | 2.736 |
+| X to Sum | non unate | 0.3275 | 0.5149 | 0.7398 | 1.02 | 23.39 | 9.081 |
+| Y to Sum | non unate | 0.3262 | 0.5037 | 0.7452 | 1.008 | 24.36 | 10.07 |
+| Cin to Sum | non unate | 0.1809 | 0.1373 | 0.3641 | 0.2522 | 18.81 | 2.651 |
+| X to Cout | positive unate | 0.5118 | 0.2727 | 0.9992 | 0.4835 | 7.657 | 6.651 |
+| Y to Cout | positive unate | 0.5007 | 0.2727 | 0.988 | 0.4783 | 12.98 | 5.524 |
+| Cin to Cout | positive unate | 0.1142 | 0.04797 | 0.2391 | 0.06336 | -4.641 | 2.939 |
 
 | Pin | Capacitance at tt (fF) | Capacitance at ss (fF) | Input slews, `max_transition` (ns) |
 |---|---|---|---|
-| X | 9.273 | 9.247 | 0.01 to 200 |
-| Y | 2.394 | 2.357 | 0.01 to 200 |
-| Cin | 4.241 | 4.314 | 0.01 to 200 |
+| X | 7.798 | 7.815 | 0.01 to 200 |
+| Y | 4.956 | 4.954 | 0.01 to 200 |
+| Cin | 3.958 | 3.946 | 0.01 to 200 |
 
 | Output | `max_capacitance` (fF) | `max_transition` (ns) | Slowest slew at `max_capacitance`, tt and ss (ns) |
 |---|---|---|---|
-| Sum | 20 | 4000 | 128.2 and 131.6 |
-| Cout | 20 | 4000 | 1443 and 840.5 |
+| Sum | 20 | 4000 | 123.7 and 126.3 |
+| Cout | 20 | 4000 | 206.9 and 216.7 |
 
-The mean leakage over the input states is 1475 pW at tt and 3212 pW at ss.
+The mean leakage over the input states is 352.2 pW at tt and 1011 pW at ss.
 <!-- End of the generated section. -->
 
 <!-- Generated by python -m reaxt.study.results from the study benches; do not edit this section. -->
@@ -136,16 +135,16 @@ These figures come from the study benches (`doc/study/results.md`), which walk a
 
 | Figure | 20 ns | Ratio to kitfa | 1 us | Ratio to kitfa |
 |---|---|---|---|---|
-| Mean energy per transition (fJ) | 120 | 2.27 | 587 | 10.79 |
-| Worst energy per transition (fJ) | 384 | 2.96 | 5563 | 42.38 |
-| Worst Cout delay to a full-swing level (ps) | 3821 | 12.01 | 332499 | 1035.10 |
-| Transitions whose Cout does not settle | 8 | - | 0 | - |
-| Lowest high at the pins (V) | 0.474 | - | 0.688 | - |
-| Highest low at the pins (V) | 0.722 | - | 0.504 | - |
+| Mean energy per transition (fJ) | 113 | 2.14 | 205 | 3.77 |
+| Worst energy per transition (fJ) | 316 | 2.43 | 719 | 5.48 |
+| Worst Cout delay to a full-swing level (ps) | 3783 | 11.89 | 3807 | 11.85 |
+| Transitions whose Cout does not settle | 0 | - | 0 | - |
+| Lowest high at the pins (V) | 0.755 | - | 0.894 | - |
+| Highest low at the pins (V) | 0.407 | - | 0.270 | - |
 
-The mean leakage over the 8 input states is 4.11 nW (6.22 of `kitfa`'s), with 32.5 nA drawn by the load. The cell covers 19.96 um2 (0.42 of `kitfa`'s), and 45.36 um2 (0.96) with its 2 restoring stages.
+The mean leakage over the 8 input states is 1.98 nW (3.00 of `kitfa`'s), with 5.87 nA drawn by the load. The cell covers 18.14 um2 (0.38 of `kitfa`'s), and 43.55 um2 (0.92) with its 2 restoring stages.
 <!-- End of the study section. -->
 
 ## Notes
 
-The Liberty delays come from ideal ramps, which are optimistic for a weak driver, because X and Cin load their drivers through pass devices (see the pin capacitances above). The study benches therefore drive the cell with kit buffers. The tables describe the cell alone, so the input capacitance of `reaxt_rinv_1` (14 fF) belongs to the load of every output.
+The Liberty delays come from ideal ramps, which are optimistic for a weak driver, because X, Y and Cin load their drivers through pass devices (see the pin capacitances above). The study benches therefore drive the cell with kit buffers. The tables describe the cell alone, so the input capacitance of `reaxt_rinv_1` (14 fF) belongs to the load of every output.

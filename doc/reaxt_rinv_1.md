@@ -85,4 +85,4 @@ The gate area of A is 1.3 um2, about five times the 0.2418 um2 that the kit's LE
 
 The long channels that keep the crowbar current down also make the inverter slow: it takes about 0.4 ns at 60 ps and 5 fF at tt, where the kit's typical Liberty gives `sg13g2_inv_1` about 0.05 ns at the same slew and load. The rise energy is positive and the fall energy negative, because the input's edge couples charge through the large gate capacitances into the output and back into VDD. Their sum is the cell's own energy for a cycle.
 
-The slew axis of A reaches 4 us, past the slowest edge of the reduced-swing adders at their heaviest load (AXA2's Cout, 2690 ns at tt and 1575 ns at ss), and the Liberty states it as A's `max_transition`. Those edges are stated as the time through 47 to 53 % of the supply divided by 0.1, and the trip point lies inside that band at tt and ss, so the tables are made with straight ramps of that slew (`doc/library.md`, Creeping edges in a timing tool). Reading a creeping edge, the output itself is slow, up to 111.8 ns at tt and 143.2 ns at ss at 20 fF, so every adder input's axis reaches 200 ns, while a kit cell that it drives is timed past the kit's tables, which stop at 2.5 ns. Chains of two adders with this inverter between them disagree with ngspice by far more than 10 % in OpenSTA (`doc/timing_paths.md`), so time such paths by simulation.
+The slew axis of A reaches 4 us, past the slowest edge of the reduced-swing adders at their heaviest load (fa10's Cout, 206.9 ns at tt and 216.7 ns at ss, from a Cin edge of 200 ns), and the Liberty states it as A's `max_transition`. Those edges are stated as the time through 47 to 53 % of the supply divided by 0.1, and the trip point lies inside that band at tt and ss, so the tables are made with straight ramps of that slew (`doc/library.md`, Creeping edges in a timing tool). Reading a creeping edge, the output itself is slow, up to 111.8 ns at tt and 143.2 ns at ss at 20 fF, so every adder input's axis reaches 200 ns, while a kit cell that it drives is timed past the kit's tables, which stop at 2.5 ns. Chains of two adders with this inverter between them disagree with ngspice by far more than 10 % in OpenSTA (`doc/timing_paths.md`), so time such paths by simulation.

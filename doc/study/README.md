@@ -4,7 +4,7 @@ The study measures the four REAXT adders beside `kitfa`, a full adder made of th
 
 ## Cells
 
-The circuits are reconstructed from the text, the equations and Table 1 of "Approximate XOR/XNOR-based Adders for Inexact Computing" (Section III), because the paper's figures are not available. Every device is 0.13 um long, every NMOS (`sg13_lv_nmos`) 0.64 um wide and every PMOS (`sg13_lv_pmos`) 1.0 um wide.
+The circuits are reconstructed from the text, the equations and Table 1 of "Approximate XOR/XNOR-based Adders for Inexact Computing" (Section III), because the paper's figures are not available. Every NMOS is an `sg13_lv_nmos` and every PMOS an `sg13_lv_pmos`.
 
 | Cell | Paper's name | Sum | Cout | Devices | Ports |
 |---|---|---|---|---|---|
@@ -14,7 +14,7 @@ The circuits are reconstructed from the text, the equations and Table 1 of "Appr
 | `reaxt_axa3_1` | AXA3 | XNOR(X, Y) AND Cin | XNOR(X, Y) ? X : Cin | 8 | X Y Cin Sum Cout VDD VSS |
 | `kitfa` | kit reference | X xor Y xor Cin | (X xor Y) ? Cin : X | 32 | X Y Cin Sum Cout VDD VSS |
 
-In the three XNOR-based cells, an inverter makes XB from X, and the 4-transistor XNOR is an NMOS gated by Y that passes X and a PMOS gated by Y that passes XB. The carry multiplexer is an NMOS gated by the XNOR output that passes X and a PMOS gated by it that passes Cin. The accurate adder forms Sum with a second XNOR of the same kind, selected by Cin between the XNOR output and its inverse. AXA2 uses the XNOR output itself as Sum. AXA3 forms Sum with an NMOS gated by the XNOR output that passes Cin and a PMOS gated by it that passes VSS. AXA1 has no Sum pin, because its Sum is the Cin net, and the benches read its Sum there. The loads on AXA1's Sum therefore sit on the Cin pin, and their charge is paid by the Cin driver.
+In the three XNOR-based cells, the 4-transistor XNOR is two NMOS, one gated by X that passes Y and one gated by Y that passes X, and two PMOS in series from VDD, gated by X and Y. Its only degraded level is the high at X = Y = 1. AXA2 and AXA3 select the carry with the XNOR output, an NMOS passing X and a PMOS passing Cin. AXA2 uses the XNOR output itself as Sum, and AXA3 forms Sum with an NMOS gated by the XNOR output that passes Cin and a PMOS gated by it that passes VSS. Every device of AXA2 and AXA3 is 0.5 um long, because the lv NMOS threshold falls with channel length from its value at 0.13 um, so that the carry high that passes two NMOS thresholds at X = Y = 1 still reaches the restoring inverter on slow silicon at 25 C. The accurate adder inverts the XNOR output I into IB, forms Sum with a second XNOR selected by Cin between I and IB, and selects the carry with IB (an NMOS passing Cin and a PMOS passing X), so that none of its levels passes two thresholds. Its devices are 0.13 um long, every NMOS 0.64 um and every PMOS 1.0 um wide, as in AXA2 and AXA3. AXA1 keeps the paper's XOR of an inverter and two pass devices and the carry multiplexer into an output inverter. Its NMOS are 0.96 um wide, the most that the row holds, and its PMOS 1.0 um but the output inverter's 0.4 um, which places the output inverter's trip point between the levels of its input at 20 ns. AXA1 has no Sum pin, because its Sum is the Cin net, and the benches read its Sum there. The loads on AXA1's Sum therefore sit on the Cin pin, and their charge is paid by the Cin driver.
 
 The outputs of fa10, AXA2 and AXA3 pass through pass devices and do not reach the rails, so each of them is read through `reaxt_rinv_1`. AXA1's Cout and every output of `kitfa` swing from rail to rail.
 
@@ -116,7 +116,7 @@ Before it simulates, the study checks signoff's run and stops with exit code 2 a
 - A sample's `cells.spice` holds another netlist of the adder or of `reaxt_rinv_1` than `build/extracted`, which the study's own runs use.
 - A log holds an ngspice error, lacks a figure, or prints a figure that is not a number.
 
-The document names the signoff folder, signoff's version, its verdict and the status of each window row, and the ngspice version of the study's own runs. Signoff's sample logs do not print the ngspice version. The command prints the core-seconds of its own runs, 126 core-seconds with ngspice-45 in the run of `make study` on 8 workers that the study's results below come from.
+The document names the signoff folder, signoff's version, its verdict and the status of each window row, and the ngspice version of the study's own runs. Signoff's sample logs do not print the ngspice version. The command prints the core-seconds of its own runs, 119 core-seconds with ngspice-45 in the run of `make study` on 8 workers that the study's results below come from.
 
 `make study` runs it after the schematic walk, and `.ci/run` runs `make study` after `signoff run`.
 
@@ -133,7 +133,7 @@ Each ring oscillator of the shuttle core is simulated on the extracted netlists 
 
 Each ring runs at tt, ss and cold ss for a simulated time set for it and the corner. A ring that does not make its cycles in that time is listed with its edges, never dropped. At tt, each ring's delay per stage is compared with a second figure, the study bench's mean Cout delay after 010 to 011 and 011 to 010 for an adder, and the tt Liberty at the ring's own slew and load for `reaxt_rinv_1`, and a ring outside a factor of 2 is a listed miss. The command writes `doc/study/rings.md`, the ring section of `doc/study/results.md` and the oscillator table of `doc/shuttle.md`, and it needs the study benches' results, so `make rings` runs after `make study`.
 
-In the run of `make rings` on 8 workers on the commit that added the rings (ngspice-45), the 18 runs took 253 core-seconds, and in the 2-core CI run of that commit the stage took 149 s. Every ring starts at tt and ss, and the divider's first flip-flop follows each of them. At tt the periods are 37.4 ns (fa10), 6.7 ns (AXA1), 30.2 ns (AXA2), 31.5 ns (AXA3), 2.2 ns (`kitfa`) and 13.6 ns (`reaxt_rinv_1` alone), and every delay per stage lies within 0.84 to 1.02 of its second figure. A stage of fa10, AXA2 or AXA3 with its restoring stage takes 14 to 18 times as long as a stage of `kitfa`, and one of AXA1 3.1 times. At cold ss every ring but AXA1's is measured, the reduced-swing ones with periods of 256 to 296 ns. The AXA1 ring starts at cold ss, but its first three cycles take 3.3, 2.3 and 1.8 us, so its period is not measured there.
+In the run of `make rings` on 8 workers on the working tree that redrew the adders on top of commit 7f1ccb8 (ngspice-45), the 18 runs took 707 core-seconds. Every ring starts at tt, ss and cold ss, and the divider's first flip-flop follows each of them. At tt the periods are 30.8 ns (fa10), 2.7 ns (AXA1), 44.4 ns (AXA2), 45.7 ns (AXA3), 2.2 ns (`kitfa`) and 13.6 ns (`reaxt_rinv_1` alone), and every delay per stage lies within 0.67 to 1.02 of its second figure. A stage of fa10 with its restoring stage takes 15 times as long as a stage of `kitfa`, one of AXA2 or AXA3 21 to 22 times, and one of AXA1 1.3 times. At cold ss the reduced-swing rings run at periods of 99 to 166 ns and the AXA1 ring at 348 ns.
 
 ## Running the study
 
@@ -167,7 +167,7 @@ The check instantiates the subcircuit by the port names of its `.subckt` line, s
 
 ## Results
 
-The figures below come from one run of `make study` with ngspice-45 on the commit that added the study benches, at the corners named in each table. The generated files hold the full tables.
+The figures below come from one run of `make study` with ngspice-45 on the working tree that redrew the adders on top of commit 7f1ccb8, at the corners named in each table. The generated files hold the full tables.
 
 ### The adders beside kitfa
 
@@ -175,13 +175,13 @@ At tt with each vector held 20 ns, the study benches give the figures below (`do
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Worst Cout delay (ps) | Ratio | Cout not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 120 | 2.27 | 384 | 2.96 | 3821 | 12.01 | 8 | 0.474 | 0.722 |
-| `reaxt_axa1_1` | 35.30 | 0.67 | 102 | 0.79 | 1026 | 3.23 | 0 | 1.199 | 0.001 |
-| `reaxt_axa2_1` | 84.27 | 1.59 | 220 | 1.69 | 3807 | 11.96 | 8 | 0.460 | 0.764 |
-| `reaxt_axa3_1` | 75.10 | 1.42 | 316 | 2.43 | 8463 | 26.59 | 6 | 0.480 | 0.715 |
+| `reaxt_fa10_1` | 113 | 2.14 | 316 | 2.43 | 3783 | 11.89 | 0 | 0.755 | 0.407 |
+| `reaxt_axa1_1` | 39.33 | 0.74 | 119 | 0.92 | 1230 | 3.86 | 0 | 1.197 | 0.000 |
+| `reaxt_axa2_1` | 98.99 | 1.87 | 442 | 3.40 | 18031 | 56.66 | 0 | 0.632 | 0.430 |
+| `reaxt_axa3_1` | 132 | 2.50 | 627 | 4.82 | 13492 | 42.40 | 0 | 0.630 | 0.430 |
 | `kitfa` | 52.91 | 1.00 | 130 | 1.00 | 318 | 1.00 | 0 | 1.200 | 0.000 |
 
-Only AXA1 costs less energy than `kitfa`, 0.67 of it on average at 20 ns and 0.89 at 1 us. The reduced-swing cells draw little from their own supply (2.3 to 24 fJ on average, against `kitfa`'s 36 fJ), but their passed levels hold `reaxt_rinv_1` between its rails, and the load supply pays that crowbar current: 62 to 86 fJ per transition at 20 ns and 515 to 807 fJ at 1 us. None of them settles every Cout within 20 ns, as the schematic walk already showed. With their two restoring stages, they cover 0.81 to 0.96 of `kitfa`'s area (`doc/study/results.md`, Area).
+Only AXA1 costs less energy than `kitfa`, 0.74 of it on average at 20 ns and 0.97 at 1 us. The reduced-swing cells draw little from their own supply (3.7 to 25 fJ on average, against `kitfa`'s 36 fJ), but their passed levels hold `reaxt_rinv_1` between its rails, and the load supply pays that crowbar current: 77 to 110 fJ per transition at 20 ns and 156 to 261 fJ at 1 us. At 20 ns every Cout settles after the restoring stage at tt, and at ss all but 4 of AXA2's. With their two restoring stages, they cover 0.85 to 0.96 of `kitfa`'s area (`doc/study/results.md`, Area).
 
 ### Truth tables and total error distances
 
@@ -201,22 +201,22 @@ Each circuit gives exactly the rows of Table 1. Two of the equations printed in 
 
 The paper's totals of 4, 4 and 2 agree with Table 1 and with the circuits. Equation 6 as printed also totals 2 although it differs in four rows, so a total error distance alone cannot tell the two functions apart. The pass marks of every truth-table check are the circuits' tables, kept in `reaxt/study/truth.py`. Table 1 is transcribed in `reaxt/study/table1.csv`.
 
-Read at 1 us, the walks reproduce every cell's table at tt, except AXA2 (row 110, Cout), and at ss. At ss_cold, only AXA1 does.
+Read at 1 us, the walks reproduce every cell's table at tt and ss. At ss_cold, those of fa10 and AXA1 do.
 
 ### Transitions without a valid level
 
 | Cell | tt, 20 ns | tt, 1 us | ss, 20 ns | ss, 1 us | ss_cold, 20 ns | ss_cold, 1 us |
 |---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 4 | 0 | 4 | 0 | 27 | 5 |
-| `reaxt_axa1_1` | 0 | 0 | 0 | 0 | 2 | 0 |
-| `reaxt_axa2_1` | 5 | 2 | 4 | 0 | 21 | 5 |
-| `reaxt_axa3_1` | 10 | 0 | 10 | 0 | 22 | 10 |
+| `reaxt_fa10_1` | 0 | 0 | 0 | 0 | 25 | 0 |
+| `reaxt_axa1_1` | 0 | 0 | 0 | 0 | 7 | 0 |
+| `reaxt_axa2_1` | 4 | 0 | 4 | 0 | 4 | 4 |
+| `reaxt_axa3_1` | 5 | 0 | 1 | 0 | 6 | 6 |
 
-In the three XNOR-based cells at tt and ss, Cout is not valid at 20 ns after 010 to 110 and 100 to 110, where a high has passed two NMOS thresholds (0.39 to 0.49 V), and after 111 to 100 and 110 to 100, where a low has passed two PMOS thresholds (0.60 to 0.74 V, and also 101 to 100 for AXA2 at tt). AXA3's Sum fails in the same way after 010, 011, 100 and 101 to 111 (0.44 to 0.51 V), and after 001 and 111 to 101, where its PMOS passes VSS (0.63 to 0.71 V). By 1 us these transitions are valid at tt and ss, except AXA2's Cout into 110 at tt (0.635 V, undecided).
+In fa10 no level passes two thresholds, and every transition is valid at 20 ns at tt and ss. In AXA2 at tt and ss, Cout is not valid at 20 ns after 010 and 100 to 110 and to 111, and in AXA3 after 010 and 100 to 110 at tt and 100 to 110 at ss, where a high has passed two NMOS thresholds (0.56 to 0.62 V). AXA3's Sum fails in the same way after 011, 100 and 101 to 111 at tt. By 1 us every transition is valid at tt and ss.
 
-At ss_cold, a level that has lost one threshold sits at about 0.55 V (NMOS-passed high) or 0.53 V (PMOS-passed low) at 20 ns, inside the load inverter's undecided band, so 21 to 27 of the 64 transitions of the XNOR-based cells are not valid at 20 ns. After 1 us, Cout is still 0.45 V after 010 to 110 and 0.52 to 0.75 V in row 100 (the 100 to 100 self-transition included), and AXA3's Sum is still 0.35 to 0.45 V into 111.
+At ss_cold, fa10's levels sit close to the load inverter's trip point at 20 ns, so 25 of its transitions are not valid then, and all are by 1 us. AXA2's and AXA3's highs that have passed two NMOS thresholds are still 0.52 V or lower after 1 us, so they stay invalid into 110 and 111.
 
-AXA1 fails only at ss_cold, read at 20 ns, where Cout has not fallen after 010 to 011 (0.81 V) and 111 to 011 (0.71 V). It is valid at 1 us. The single-time check with 20 ns per vector also fails 011 to 011 at ss_cold, because the previous vector was held only 20 ns.
+AXA1 fails only at ss_cold, read at 20 ns, where Cout has not risen after the moves from 000, 001 and 011 to 110 and 111 (0.53 V), because N is XB passed low by a PMOS and the narrow output PMOS puts the inverter's trip point low, and has not fallen after 111 to 011 (0.79 V), where N is Cin passed by an NMOS under a passed-high gate. It is valid at 1 us. The single-time check with 20 ns per vector also fails 010 to 011 and 011 to 011 at ss_cold, because the previous vector was held only 20 ns.
 
 ### Passed levels
 
@@ -224,20 +224,20 @@ The lowest passed high is the lowest voltage of any output that should be high, 
 
 | Cell | Corner | Lowest high at 20 ns (V) | Highest low at 20 ns (V) | Lowest high at 1 us (V) | Highest low at 1 us (V) |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | tt | 0.484 | 0.707 | 0.683 | 0.498 |
-| `reaxt_fa10_1` | ss | 0.421 | 0.635 | 0.678 | 0.372 |
-| `reaxt_fa10_1` | ss_cold | 0.442 | 1.003 | 0.450 | 0.732 |
-| `reaxt_axa1_1` | tt | 1.199 | 0.001 | 1.200 | 0.000 |
-| `reaxt_axa1_1` | ss | 1.079 | 0.001 | 1.080 | 0.000 |
-| `reaxt_axa1_1` | ss_cold | 1.031 | 0.814 | 1.080 | 0.000 |
-| `reaxt_axa2_1` | tt | 0.457 | 0.737 | 0.635 | 0.540 |
-| `reaxt_axa2_1` | ss | 0.389 | 0.671 | 0.633 | 0.406 |
-| `reaxt_axa2_1` | ss_cold | 0.439 | 0.955 | 0.448 | 0.754 |
-| `reaxt_axa3_1` | tt | 0.493 | 0.705 | 0.691 | 0.491 |
-| `reaxt_axa3_1` | ss | 0.435 | 0.634 | 0.685 | 0.366 |
-| `reaxt_axa3_1` | ss_cold | 0.183 | 0.738 | 0.350 | 0.634 |
+| `reaxt_fa10_1` | tt | 0.770 | 0.388 | 0.900 | 0.264 |
+| `reaxt_fa10_1` | ss | 0.665 | 0.354 | 0.831 | 0.204 |
+| `reaxt_fa10_1` | ss_cold | 0.531 | 0.543 | 0.654 | 0.400 |
+| `reaxt_axa1_1` | tt | 1.197 | 0.000 | 1.200 | 0.000 |
+| `reaxt_axa1_1` | ss | 1.077 | 0.000 | 1.080 | 0.000 |
+| `reaxt_axa1_1` | ss_cold | 0.526 | 0.786 | 1.080 | 0.000 |
+| `reaxt_axa2_1` | tt | 0.614 | 0.414 | 0.863 | 0.298 |
+| `reaxt_axa2_1` | ss | 0.564 | 0.376 | 0.879 | 0.222 |
+| `reaxt_axa2_1` | ss_cold | 0.438 | 0.520 | 0.517 | 0.387 |
+| `reaxt_axa3_1` | tt | 0.622 | 0.414 | 0.870 | 0.298 |
+| `reaxt_axa3_1` | ss | 0.577 | 0.376 | 0.889 | 0.222 |
+| `reaxt_axa3_1` | ss_cold | 0.383 | 0.520 | 0.520 | 0.387 |
 
-Where the lowest high lies below the highest low, no trip point separates the levels at that read time. For the XNOR-based cells this is the case at 20 ns at every corner and at ss_cold even at 1 us, and for AXA1 at ss_cold at 20 ns.
+Where the lowest high lies below the highest low, no trip point separates the levels at that read time. That is the case for fa10, AXA2, AXA3 and AXA1 at ss_cold at 20 ns. At every other corner and read time a trip point exists, though the restoring stage's own delay decides whether it is read in time (`doc/study/results.md`).
 
 ### Pin energy of a driver
 
@@ -266,4 +266,4 @@ The test files below cover the study. Each took the time given in one run on thi
 | `tests/test_kitfa.py` | 2.8 s | `kitfa`'s GDS (three kit references, no kit shape copied) and its extracted wiring capacitance on P and X |
 | `tests/test_window.py` | 27 s | the window margins, and a missing, garbled or foreign sample of signoff's run |
 
-In the walk test, a hand-written deck (`tests/cases/study/axa2_lone_step.sp`) takes AXA2 alone through 101, 010 and 110 at tt, and its Sum and Cout 20 ns and 1 us after 010 to 110 must lie within 20 mV of the committed walk table. In the run above they agreed within 4 mV (Cout 0.453 V against 0.457 V at 20 ns). The full study is `make study`, not a test.
+In the walk test, a hand-written deck (`tests/cases/study/axa2_lone_step.sp`) takes AXA2 alone through 101, 010 and 110 at tt, and its Sum and Cout 20 ns and 1 us after 010 to 110 must lie within 20 mV of the committed walk table. On the present cells they agree within 2 mV (Cout 0.613 V against 0.615 V at 20 ns). The full study is `make study`, not a test.

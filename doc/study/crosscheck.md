@@ -17,10 +17,10 @@ The Cout delay is also set beside the tt Liberty's table of reaxt_axa1_1 at the 
 |---|---|---|---|---|---|---|
 | Energy, cell supply | probe, X rises (000 > 100) | 312.6 | 304.5 | fJ | within 10% of C V^2 | agrees |
 | Energy, cell supply | probe, X falls (100 > 000) | 8.05 | 0 | fJ | below 10% of C V^2 | agrees |
-| Level, Sum at the pin | reaxt_axa2_1, 010 > 110, 1 us | 0.9252 | 0.925 | V | within 20 mV | agrees |
-| Level, Sum restored | reaxt_axa2_1, 010 > 110, 1 us | 0.000245 | 0.0002451 | V | within 20 mV | agrees |
-| Level, Cout at the pin | reaxt_axa2_1, 010 > 110, 1 us | 0.6609 | 0.6606 | V | within 20 mV | agrees |
-| Level, Cout restored | reaxt_axa2_1, 010 > 110, 1 us | 0.06851 | 0.0688 | V | within 20 mV | agrees |
+| Level, Sum at the pin | reaxt_axa2_1, 010 > 110, 1 us | 1.029 | 1.029 | V | within 20 mV | agrees |
+| Level, Sum restored | reaxt_axa2_1, 010 > 110, 1 us | 1.408e-05 | 1.457e-05 | V | within 20 mV | agrees |
+| Level, Cout at the pin | reaxt_axa2_1, 010 > 110, 1 us | 0.852 | 0.8519 | V | within 20 mV | agrees |
+| Level, Cout restored | reaxt_axa2_1, 010 > 110, 1 us | 0.002129 | 0.002136 | V | within 20 mV | agrees |
 | Leakage | kitfa, state 000 | 0.5479 | 0.5615 | nW | within 20% of the settled transient | agrees |
 | Leakage | kitfa, state 001 | 0.6272 | 0.6347 | nW | within 20% of the settled transient | agrees |
 | Leakage | kitfa, state 010 | 0.647 | 0.6737 | nW | within 20% of the settled transient | agrees |
@@ -29,7 +29,7 @@ The Cout delay is also set beside the tt Liberty's table of reaxt_axa1_1 at the 
 | Leakage | kitfa, state 101 | 0.6887 | 0.7212 | nW | within 20% of the settled transient | agrees |
 | Leakage | kitfa, state 110 | 0.6772 | 0.672 | nW | within 20% of the settled transient | agrees |
 | Leakage | kitfa, state 111 | 0.7557 | 0.7357 | nW | within 20% of the settled transient | agrees |
-| Cout delay, fall | reaxt_axa1_1, 010 > 011, 20 ns | 845 | 847.8 | ps | within 10% of the lone deck | agrees |
-| Cout delay, rise | reaxt_axa1_1, 011 > 010, 20 ns | 123.4 | 123.5 | ps | within 10% of the lone deck | agrees |
-| Cout delay, rise | reaxt_axa1_1, 011 > 010, slew 71 ps, load 11.5 fF | 123.4 | 104.3 | ps | within 25% of the tt Liberty | agrees |
-| Cout delay, fall | reaxt_axa1_1, 010 > 011, slew 93 ps, load 11.5 fF | 845 | 754.5 | ps | within 25% of the tt Liberty | agrees |
+| Cout delay, fall | reaxt_axa1_1, 010 > 011, 20 ns | 303.2 | 303.9 | ps | within 10% of the lone deck | agrees |
+| Cout delay, rise | reaxt_axa1_1, 011 > 010, 20 ns | 181.1 | 180.7 | ps | within 10% of the lone deck | agrees |
+| Cout delay, rise | reaxt_axa1_1, 011 > 010, slew 75 ps, load 11.5 fF | 181.1 | 159.9 | ps | within 25% of the tt Liberty | agrees |
+| Cout delay, fall | reaxt_axa1_1, 010 > 011, slew 94 ps, load 11.5 fF | 303.2 | 280.6 | ps | within 25% of the tt Liberty | agrees |

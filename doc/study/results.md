@@ -12,10 +12,10 @@ The area of each REAXT cell is the figure of signoff's last run, and `kitfa`'s i
 
 | Cell | Area (um2) | Ratio | Restoring stages | With restoring stages (um2) | Ratio |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 19.96 | 0.42 | 2 | 45.36 | 0.96 |
+| `reaxt_fa10_1` | 18.14 | 0.38 | 2 | 43.55 | 0.92 |
 | `reaxt_axa1_1` | 16.33 | 0.35 | 0 | 16.33 | 0.35 |
-| `reaxt_axa2_1` | 12.70 | 0.27 | 2 | 38.10 | 0.81 |
-| `reaxt_axa3_1` | 18.14 | 0.38 | 2 | 43.55 | 0.92 |
+| `reaxt_axa2_1` | 14.52 | 0.31 | 2 | 39.92 | 0.85 |
+| `reaxt_axa3_1` | 19.96 | 0.42 | 2 | 45.36 | 0.96 |
 | `kitfa` | 47.17 | 1.00 | 0 | 47.17 | 1.00 |
 
 ## tt, vectors held 20 ns
@@ -24,20 +24,20 @@ Total energy per transition, Cout delay to a full-swing level and the swing at t
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Cout rise mean (ps) | Cout fall mean (ps) | Cout worst (ps) | Ratio | Cout read | Not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 120 | 2.27 | 384 | 2.96 | 1454 | 1675 | 3821 | 12.01 | after the restoring stage | 8 | 0.474 | 0.722 |
-| `reaxt_axa1_1` | 35.30 | 0.67 | 102 | 0.79 | 363 | 411 | 1026 | 3.23 | at the pin | 0 | 1.199 | 0.001 |
-| `reaxt_axa2_1` | 84.27 | 1.59 | 220 | 1.69 | 1215 | 1755 | 3807 | 11.96 | after the restoring stage | 8 | 0.460 | 0.764 |
-| `reaxt_axa3_1` | 75.10 | 1.42 | 316 | 2.43 | 1397 | 2228 | 8463 | 26.59 | after the restoring stage | 6 | 0.480 | 0.715 |
+| `reaxt_fa10_1` | 113 | 2.14 | 316 | 2.43 | 1929 | 2017 | 3783 | 11.89 | after the restoring stage | 0 | 0.755 | 0.407 |
+| `reaxt_axa1_1` | 39.33 | 0.74 | 119 | 0.92 | 724 | 315 | 1230 | 3.86 | at the pin | 0 | 1.197 | 0.000 |
+| `reaxt_axa2_1` | 98.99 | 1.87 | 442 | 3.40 | 3435 | 2702 | 18031 | 56.66 | after the restoring stage | 0 | 0.632 | 0.430 |
+| `reaxt_axa3_1` | 132 | 2.50 | 627 | 4.82 | 3647 | 2911 | 13492 | 42.40 | after the restoring stage | 0 | 0.630 | 0.430 |
 | `kitfa` | 52.91 | 1.00 | 130 | 1.00 | 172 | 189 | 318 | 1.00 | at the pin | 0 | 1.200 | 0.000 |
 
 Mean energy of each supply, and the transition with the worst total.
 
 | Cell | Cell supply (fJ) | Drivers (fJ) | Load (fJ) | Total (fJ) | Worst total at |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 24.43 | 9.98 | 85.65 | 120 | 000 > 111 |
-| `reaxt_axa1_1` | 16.02 | 9.76 | 9.52 | 35.30 | 010 > 011 |
-| `reaxt_axa2_1` | 4.21 | 9.44 | 70.61 | 84.27 | 000 > 101 |
-| `reaxt_axa3_1` | 2.32 | 10.92 | 61.87 | 75.10 | 111 > 010 |
+| `reaxt_fa10_1` | 13.26 | 10.72 | 89.13 | 113 | 111 > 000 |
+| `reaxt_axa1_1` | 16.48 | 10.31 | 12.54 | 39.33 | 000 > 111 |
+| `reaxt_axa2_1` | 5.68 | 16.18 | 77.13 | 98.99 | 010 > 110 |
+| `reaxt_axa3_1` | 3.68 | 18.41 | 110 | 132 | 100 > 111 |
 | `kitfa` | 35.59 | 8.85 | 8.46 | 52.91 | 001 > 100 |
 
 ## tt, vectors held 1 us
@@ -46,20 +46,20 @@ Total energy per transition, Cout delay to a full-swing level and the swing at t
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Cout rise mean (ps) | Cout fall mean (ps) | Cout worst (ps) | Ratio | Cout read | Not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 587 | 10.79 | 5563 | 42.38 | 25963 | 43144 | 332499 | 1035.10 | after the restoring stage | 0 | 0.688 | 0.504 |
-| `reaxt_axa1_1` | 48.21 | 0.89 | 137 | 1.05 | 369 | 394 | 840 | 2.61 | at the pin | 0 | 1.200 | 0.000 |
-| `reaxt_axa2_1` | 599 | 11.02 | 7453 | 56.78 | 38300 | 67993 | 524119 | 1631.63 | after the restoring stage | 0 | 0.661 | 0.536 |
-| `reaxt_axa3_1` | 822 | 15.12 | 5167 | 39.36 | 22403 | 34238 | 289645 | 901.69 | after the restoring stage | 0 | 0.697 | 0.497 |
+| `reaxt_fa10_1` | 205 | 3.77 | 719 | 5.48 | 1987 | 2165 | 3807 | 11.85 | after the restoring stage | 0 | 0.894 | 0.270 |
+| `reaxt_axa1_1` | 52.75 | 0.97 | 160 | 1.22 | 731 | 324 | 1235 | 3.85 | at the pin | 0 | 1.200 | 0.000 |
+| `reaxt_axa2_1` | 180 | 3.30 | 775 | 5.90 | 4288 | 3156 | 18067 | 56.24 | after the restoring stage | 0 | 0.851 | 0.303 |
+| `reaxt_axa3_1` | 285 | 5.25 | 1007 | 7.67 | 3717 | 3085 | 13328 | 41.49 | after the restoring stage | 0 | 0.861 | 0.303 |
 | `kitfa` | 54.37 | 1.00 | 131 | 1.00 | 173 | 190 | 321 | 1.00 | at the pin | 0 | 1.200 | 0.000 |
 
 Mean energy of each supply, and the transition with the worst total.
 
 | Cell | Cell supply (fJ) | Drivers (fJ) | Load (fJ) | Total (fJ) | Worst total at |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 60.25 | 11.22 | 515 | 587 | 110 > 100 |
-| `reaxt_axa1_1` | 28.60 | 9.93 | 9.67 | 48.21 | 010 > 101 |
-| `reaxt_axa2_1` | 4.67 | 10.75 | 584 | 599 | 110 > 100 |
-| `reaxt_axa3_1` | 2.46 | 12.68 | 807 | 822 | 111 > 101 |
+| `reaxt_fa10_1` | 25.26 | 11.65 | 168 | 205 | 111 > 000 |
+| `reaxt_axa1_1` | 29.34 | 10.50 | 12.92 | 52.75 | 000 > 111 |
+| `reaxt_axa2_1` | 6.00 | 17.34 | 156 | 180 | 100 > 110 |
+| `reaxt_axa3_1` | 3.85 | 19.95 | 261 | 285 | 111 > 010 |
 | `kitfa` | 36.53 | 8.96 | 8.87 | 54.37 | 001 > 100 |
 
 ## Leakage at tt
@@ -68,10 +68,10 @@ Leakage is the cell's supply power plus V times I at each input pin, at the DC o
 
 | Cell | Mean (nW) | Maximum (nW) | Maximum in | Ratio | Load mean (nA) | Load maximum (nA) |
 |---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 4.11 | 20.6 | 111 | 6.22 | 32.5 | 133 |
-| `reaxt_axa1_1` | 1.18 | 2.88 | 101 | 1.78 | 0.316 | 0.361 |
-| `reaxt_axa2_1` | 0.43 | 0.68 | 111 | 0.65 | 59.5 | 241 |
-| `reaxt_axa3_1` | 0.291 | 0.606 | 011 | 0.44 | 39.2 | 134 |
+| `reaxt_fa10_1` | 1.98 | 12.1 | 111 | 3.00 | 5.87 | 15.5 |
+| `reaxt_axa1_1` | 0.973 | 2.75 | 010 | 1.47 | 0.316 | 0.361 |
+| `reaxt_axa2_1` | 0.736 | 1.1 | 011 | 1.11 | 5.06 | 28.3 |
+| `reaxt_axa3_1` | 0.637 | 1.1 | 011 | 0.96 | 11.7 | 28.4 |
 | `kitfa` | 0.66 | 0.756 | 111 | 1.00 | 0.316 | 0.361 |
 
 ## ss, vectors held 20 ns
@@ -80,20 +80,20 @@ Total energy per transition, Cout delay to a full-swing level and the swing at t
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Cout rise mean (ps) | Cout fall mean (ps) | Cout worst (ps) | Ratio | Cout read | Not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 82.08 | 1.96 | 268 | 2.61 | 2606 | 2770 | 6645 | 13.06 | after the restoring stage | 8 | 0.428 | 0.652 |
-| `reaxt_axa1_1` | 26.35 | 0.63 | 77.04 | 0.75 | 665 | 749 | 1751 | 3.44 | at the pin | 0 | 1.079 | 0.002 |
-| `reaxt_axa2_1` | 60.00 | 1.44 | 152 | 1.48 | 2227 | 2883 | 6415 | 12.61 | after the restoring stage | 8 | 0.423 | 0.700 |
-| `reaxt_axa3_1` | 51.61 | 1.24 | 209 | 2.04 | 2384 | 3647 | 13377 | 26.29 | after the restoring stage | 6 | 0.420 | 0.632 |
+| `reaxt_fa10_1` | 80.39 | 1.92 | 209 | 2.04 | 3616 | 3270 | 6454 | 12.69 | after the restoring stage | 0 | 0.643 | 0.382 |
+| `reaxt_axa1_1` | 28.72 | 0.69 | 83.16 | 0.81 | 1284 | 551 | 2208 | 4.34 | at the pin | 0 | 1.077 | 0.000 |
+| `reaxt_axa2_1` | 62.28 | 1.49 | 161 | 1.56 | 2218 | 4433 | 8576 | 16.86 | after the restoring stage | 4 | 0.583 | 0.401 |
+| `reaxt_axa3_1` | 82.03 | 1.96 | 311 | 3.02 | 4658 | 4510 | 15951 | 31.35 | after the restoring stage | 0 | 0.605 | 0.401 |
 | `kitfa` | 41.78 | 1.00 | 103 | 1.00 | 276 | 305 | 509 | 1.00 | at the pin | 0 | 1.080 | 0.000 |
 
 Mean energy of each supply, and the transition with the worst total.
 
 | Cell | Cell supply (fJ) | Drivers (fJ) | Load (fJ) | Total (fJ) | Worst total at |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 15.71 | 7.64 | 58.73 | 82.08 | 000 > 111 |
-| `reaxt_axa1_1` | 11.22 | 7.62 | 7.51 | 26.35 | 010 > 011 |
-| `reaxt_axa2_1` | 3.31 | 7.25 | 49.45 | 60.00 | 000 > 101 |
-| `reaxt_axa3_1` | 1.92 | 8.42 | 41.27 | 51.61 | 111 > 010 |
+| `reaxt_fa10_1` | 9.06 | 8.29 | 63.05 | 80.39 | 101 > 001 |
+| `reaxt_axa1_1` | 11.28 | 8.05 | 9.38 | 28.72 | 000 > 111 |
+| `reaxt_axa2_1` | 4.37 | 12.48 | 45.42 | 62.28 | 100 > 111 |
+| `reaxt_axa3_1` | 2.90 | 14.22 | 64.90 | 82.03 | 100 > 111 |
 | `kitfa` | 28.20 | 6.95 | 6.63 | 41.78 | 001 > 100 |
 
 ## ss, vectors held 1 us
@@ -102,20 +102,20 @@ Total energy per transition, Cout delay to a full-swing level and the swing at t
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Cout rise mean (ps) | Cout fall mean (ps) | Cout worst (ps) | Ratio | Cout read | Not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 256 | 5.44 | 1766 | 16.36 | 24832 | 24517 | 178175 | 347.54 | after the restoring stage | 0 | 0.666 | 0.386 |
-| `reaxt_axa1_1` | 37.13 | 0.79 | 98.62 | 0.91 | 677 | 701 | 1326 | 2.59 | at the pin | 0 | 1.080 | 0.000 |
-| `reaxt_axa2_1` | 231 | 4.90 | 2133 | 19.75 | 34632 | 36684 | 264846 | 516.59 | after the restoring stage | 0 | 0.637 | 0.416 |
-| `reaxt_axa3_1` | 308 | 6.53 | 1523 | 14.10 | 21426 | 20609 | 152553 | 297.56 | after the restoring stage | 0 | 0.676 | 0.379 |
+| `reaxt_fa10_1` | 128 | 2.72 | 376 | 3.49 | 3733 | 3639 | 6490 | 12.66 | after the restoring stage | 0 | 0.825 | 0.209 |
+| `reaxt_axa1_1` | 39.50 | 0.84 | 110 | 1.01 | 1299 | 567 | 2210 | 4.31 | at the pin | 0 | 1.080 | 0.000 |
+| `reaxt_axa2_1` | 93.03 | 1.97 | 312 | 2.89 | 5904 | 5025 | 21733 | 42.39 | after the restoring stage | 0 | 0.870 | 0.226 |
+| `reaxt_axa3_1` | 125 | 2.64 | 431 | 3.99 | 4896 | 4915 | 15836 | 30.89 | after the restoring stage | 0 | 0.881 | 0.227 |
 | `kitfa` | 47.12 | 1.00 | 108 | 1.00 | 278 | 303 | 513 | 1.00 | at the pin | 0 | 1.080 | 0.000 |
 
 Mean energy of each supply, and the transition with the worst total.
 
 | Cell | Cell supply (fJ) | Drivers (fJ) | Load (fJ) | Total (fJ) | Worst total at |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 37.26 | 8.84 | 210 | 256 | 010 > 110 |
-| `reaxt_axa1_1` | 19.65 | 7.82 | 9.66 | 37.13 | 010 > 101 |
-| `reaxt_axa2_1` | 4.19 | 8.48 | 218 | 231 | 110 > 100 |
-| `reaxt_axa3_1` | 2.76 | 10.07 | 295 | 308 | 111 > 100 |
+| `reaxt_fa10_1` | 17.21 | 9.20 | 102 | 128 | 111 > 000 |
+| `reaxt_axa1_1` | 19.47 | 8.28 | 11.75 | 39.50 | 000 > 111 |
+| `reaxt_axa2_1` | 5.61 | 14.61 | 72.81 | 93.03 | 100 > 110 |
+| `reaxt_axa3_1` | 4.26 | 16.81 | 103 | 125 | 111 > 100 |
 | `kitfa` | 31.14 | 6.96 | 9.02 | 47.12 | 001 > 100 |
 
 ## Leakage at ss
@@ -124,10 +124,10 @@ Leakage is the cell's supply power plus V times I at each input pin, at the DC o
 
 | Cell | Mean (nW) | Maximum (nW) | Maximum in | Ratio | Load mean (nA) | Load maximum (nA) |
 |---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 3.56 | 10.7 | 101 | 1.29 | 20.6 | 87.3 |
-| `reaxt_axa1_1` | 2.34 | 3.72 | 111 | 0.85 | 2.24 | 3.49 |
-| `reaxt_axa2_1` | 0.728 | 0.824 | 100 | 0.26 | 17.8 | 98.9 |
-| `reaxt_axa3_1` | 0.889 | 1.04 | 100 | 0.32 | 27.8 | 86.9 |
+| `reaxt_fa10_1` | 1.12 | 1.42 | 100 | 0.40 | 7.02 | 18.4 |
+| `reaxt_axa1_1` | 2.62 | 5.75 | 111 | 0.95 | 2.24 | 3.49 |
+| `reaxt_axa2_1` | 2.57 | 4.2 | 011 | 0.93 | 4.62 | 19.3 |
+| `reaxt_axa3_1` | 2.74 | 4.42 | 011 | 0.99 | 8.82 | 19.4 |
 | `kitfa` | 2.76 | 3.41 | 011 | 1.00 | 2.24 | 3.49 |
 
 ## ss_cold, vectors held 20 ns
@@ -136,20 +136,20 @@ Total energy per transition, Cout delay to a full-swing level and the swing at t
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Cout rise mean (ps) | Cout fall mean (ps) | Cout worst (ps) | Ratio | Cout read | Not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 36.42 | 0.91 | 76.77 | 0.76 | 2291 | 3479 | 18199 | 35.35 | after the restoring stage | 10 | 0.527 | 0.949 |
-| `reaxt_axa1_1` | 24.18 | 0.61 | 57.45 | 0.57 | 3938 | 3530 | 15029 | 29.19 | at the pin | 2 | 1.058 | 1.080 |
-| `reaxt_axa2_1` | 29.66 | 0.74 | 88.46 | 0.88 | 3122 | 4071 | 18449 | 35.84 | after the restoring stage | 11 | 0.533 | 0.904 |
-| `reaxt_axa3_1` | 25.25 | 0.63 | 122 | 1.21 | 1873 | 4224 | 18362 | 35.67 | after the restoring stage | 10 | 0.177 | 0.737 |
+| `reaxt_fa10_1` | 38.87 | 0.97 | 119 | 1.19 | 8085 | 742 | 12097 | 23.50 | after the restoring stage | 9 | 0.541 | 0.518 |
+| `reaxt_axa1_1` | 23.55 | 0.59 | 57.72 | 0.57 | 2051 | 2020 | 8153 | 15.84 | at the pin | 10 | 0.532 | 1.059 |
+| `reaxt_axa2_1` | 34.92 | 0.87 | 79.18 | 0.79 | 1247 | 2150 | 6074 | 11.80 | after the restoring stage | 8 | 0.522 | 0.492 |
+| `reaxt_axa3_1` | 35.18 | 0.88 | 79.66 | 0.79 | 1752 | 1659 | 6428 | 12.49 | after the restoring stage | 9 | 0.374 | 0.492 |
 | `kitfa` | 39.95 | 1.00 | 101 | 1.00 | 280 | 317 | 515 | 1.00 | at the pin | 0 | 1.080 | 0.000 |
 
 Mean energy of each supply, and the transition with the worst total.
 
 | Cell | Cell supply (fJ) | Drivers (fJ) | Load (fJ) | Total (fJ) | Worst total at |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 9.17 | 6.69 | 20.56 | 36.42 | 011 > 001 |
-| `reaxt_axa1_1` | 9.94 | 7.51 | 6.74 | 24.18 | 001 > 110 |
-| `reaxt_axa2_1` | 3.01 | 6.08 | 20.57 | 29.66 | 111 > 010 |
-| `reaxt_axa3_1` | 1.82 | 7.16 | 16.26 | 25.25 | 010 > 010 |
+| `reaxt_fa10_1` | 6.91 | 7.51 | 24.45 | 38.87 | 000 > 000 |
+| `reaxt_axa1_1` | 8.91 | 7.93 | 6.71 | 23.55 | 101 > 110 |
+| `reaxt_axa2_1` | 4.17 | 11.23 | 19.52 | 34.92 | 110 > 010 |
+| `reaxt_axa3_1` | 2.76 | 12.43 | 19.99 | 35.18 | 111 > 010 |
 | `kitfa` | 27.43 | 6.93 | 5.59 | 39.95 | 001 > 100 |
 
 ## ss_cold, vectors held 1 us
@@ -158,20 +158,20 @@ Total energy per transition, Cout delay to a full-swing level and the swing at t
 
 | Cell | Mean energy (fJ) | Ratio | Worst energy (fJ) | Ratio | Cout rise mean (ps) | Cout fall mean (ps) | Cout worst (ps) | Ratio | Cout read | Not settled | Lowest high (V) | Highest low (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 212 | 5.25 | 727 | 7.20 | 2769 | 10362 | 35963 | 69.32 | after the restoring stage | 8 | 0.434 | 0.738 |
-| `reaxt_axa1_1` | 47.62 | 1.18 | 1140 | 11.29 | 4262 | 19272 | 250319 | 482.48 | at the pin | 0 | 1.080 | 0.016 |
-| `reaxt_axa2_1` | 125 | 3.11 | 459 | 4.55 | 3065 | 11703 | 35578 | 68.58 | after the restoring stage | 8 | 0.445 | 0.762 |
-| `reaxt_axa3_1` | 145 | 3.61 | 1338 | 13.25 | 2426 | 10911 | 35772 | 68.95 | after the restoring stage | 8 | 0.344 | 0.703 |
+| `reaxt_fa10_1` | 155 | 3.85 | 752 | 7.45 | 6723 | 14150 | 36352 | 70.07 | after the restoring stage | 0 | 0.652 | 0.406 |
+| `reaxt_axa1_1` | 37.12 | 0.92 | 127 | 1.26 | 10652 | 4214 | 21226 | 40.91 | at the pin | 0 | 1.080 | 0.000 |
+| `reaxt_axa2_1` | 92.04 | 2.28 | 686 | 6.79 | 1804 | 9809 | 22609 | 43.58 | after the restoring stage | 4 | 0.512 | 0.392 |
+| `reaxt_axa3_1` | 232 | 5.77 | 2403 | 23.80 | 69594 | 10262 | 553445 | 1066.75 | after the restoring stage | 4 | 0.515 | 0.392 |
 | `kitfa` | 40.29 | 1.00 | 101 | 1.00 | 280 | 318 | 519 | 1.00 | at the pin | 0 | 1.080 | 0.000 |
 
 Mean energy of each supply, and the transition with the worst total.
 
 | Cell | Cell supply (fJ) | Drivers (fJ) | Load (fJ) | Total (fJ) | Worst total at |
 |---|---|---|---|---|---|
-| `reaxt_fa10_1` | 31.80 | 7.28 | 173 | 212 | 010 > 110 |
-| `reaxt_axa1_1` | 28.28 | 7.59 | 11.75 | 47.62 | 010 > 011 |
-| `reaxt_axa2_1` | 3.20 | 6.80 | 115 | 125 | 010 > 110 |
-| `reaxt_axa3_1` | 1.87 | 7.88 | 136 | 145 | 110 > 111 |
+| `reaxt_fa10_1` | 11.64 | 8.03 | 136 | 155 | 111 > 000 |
+| `reaxt_axa1_1` | 18.86 | 8.02 | 10.24 | 37.12 | 000 > 111 |
+| `reaxt_axa2_1` | 4.19 | 11.68 | 76.17 | 92.04 | 010 > 110 |
+| `reaxt_axa3_1` | 2.76 | 13.23 | 216 | 232 | 010 > 111 |
 | `kitfa` | 27.72 | 6.96 | 5.62 | 40.29 | 001 > 100 |
 
 ## Leakage at ss_cold
@@ -180,10 +180,10 @@ Leakage is the cell's supply power plus V times I at each input pin, at the DC o
 
 | Cell | Mean (nW) | Maximum (nW) | Maximum in | Ratio | Load mean (nA) | Load maximum (nA) |
 |---|---|---|---|---|---|---|
-| `reaxt_fa10_1` | 0.174 | 0.8 | 111 | 4.94 | 89.1 | 436 |
-| `reaxt_axa1_1` | 0.0936 | 0.318 | 011 | 2.66 | 0.0106 | 0.021 |
-| `reaxt_axa2_1` | 0.027 | 0.0419 | 111 | 0.77 | 135 | 547 |
-| `reaxt_axa3_1` | 0.0525 | 0.197 | 111 | 1.49 | 440 | 928 |
+| `reaxt_fa10_1` | 0.0906 | 0.5 | 111 | 2.58 | 1.96 | 6.64 |
+| `reaxt_axa1_1` | 0.0685 | 0.156 | 011 | 1.95 | 0.0106 | 0.021 |
+| `reaxt_axa2_1` | 0.0419 | 0.0649 | 000 | 1.19 | 2.3 | 10.7 |
+| `reaxt_axa3_1` | 0.0335 | 0.0649 | 011 | 0.95 | 3.77 | 7.5 |
 | `kitfa` | 0.0351 | 0.0416 | 111 | 1.00 | 0.0106 | 0.021 |
 
 ## Ring oscillators
@@ -194,11 +194,11 @@ Periods and delays per stage of the ring oscillators (`doc/study/rings.md`), wit
 
 | Ring | Cell | Stages | Period at tt (ns) | Stage at tt (ps) | Ratio | Period at ss (ns) | Stage at ss (ps) | Ratio |
 |---|---|---|---|---|---|---|---|---|
-| fa10 | `reaxt_fa10_1` | 8 | 37.364 | 2297 | 17.59 | 65.919 | 4053 | 19.25 |
-| axa1 | `reaxt_axa1_1` | 8 | 6.715 | 409 | 3.13 | 12.485 | 760 | 3.61 |
-| axa2 | `reaxt_axa2_1` | 8 | 30.228 | 1855 | 14.20 | 53.834 | 3304 | 15.69 |
-| axa3 | `reaxt_axa3_1` | 8 | 31.547 | 1936 | 14.82 | 56.259 | 3453 | 16.40 |
-| kitfa | `kitfa` | 8 | 2.224 | 131 | 1.00 | 3.582 | 211 | 1.00 |
-| rinv | `reaxt_rinv_1` | 8 | 13.615 | 828 | 6.34 | 23.025 | 1400 | 6.65 |
+| fa10 | `reaxt_fa10_1` | 8 | 30.781 | 1892 | 14.51 | 58.614 | 3603 | 17.14 |
+| axa1 | `reaxt_axa1_1` | 8 | 2.736 | 163 | 1.25 | 5.178 | 309 | 1.47 |
+| axa2 | `reaxt_axa2_1` | 8 | 44.390 | 2732 | 20.96 | 73.159 | 4502 | 21.41 |
+| axa3 | `reaxt_axa3_1` | 8 | 45.707 | 2814 | 21.58 | 75.545 | 4649 | 22.11 |
+| kitfa | `kitfa` | 8 | 2.219 | 130 | 1.00 | 3.576 | 210 | 1.00 |
+| rinv | `reaxt_rinv_1` | 8 | 13.612 | 828 | 6.35 | 23.024 | 1400 | 6.66 |
 
 <!-- generated by python -m reaxt.study.rings from the ring simulations: rings end -->

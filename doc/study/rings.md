@@ -10,28 +10,28 @@ The divider's first flip-flop keeps up when it rises once for every two rising e
 
 | Ring | Cell | Stages | Corner | Period (ns) | Delay per stage (ps) | Energy per cycle (fJ) | Pad frequency (kHz) | Divider keeps up |
 |---|---|---|---|---|---|---|---|---|
-| fa10 | `reaxt_fa10_1` | 8 | tt | 37.364 | 2297 | 617.6 | 104.5 | yes |
-| fa10 | `reaxt_fa10_1` | 8 | ss | 65.919 | 4053 | 457.0 | 59.3 | yes |
-| fa10 | `reaxt_fa10_1` | 8 | ss_cold | 296.352 | 18243 | 1026.7 | 13.2 | yes |
-| axa1 | `reaxt_axa1_1` | 8 | tt | 6.715 | 409 | 262.7 | 581.7 | yes |
-| axa1 | `reaxt_axa1_1` | 8 | ss | 12.485 | 760 | 198.6 | 312.9 | yes |
-| axa1 | `reaxt_axa1_1` | 8 | ss_cold | not measured | - | - | - | - |
-| axa2 | `reaxt_axa2_1` | 8 | tt | 30.228 | 1855 | 356.3 | 129.2 | yes |
-| axa2 | `reaxt_axa2_1` | 8 | ss | 53.834 | 3304 | 268.3 | 72.6 | yes |
-| axa2 | `reaxt_axa2_1` | 8 | ss_cold | 255.699 | 15718 | 845.7 | 15.3 | yes |
-| axa3 | `reaxt_axa3_1` | 8 | tt | 31.547 | 1936 | 370.6 | 123.8 | yes |
-| axa3 | `reaxt_axa3_1` | 8 | ss | 56.259 | 3453 | 279.7 | 69.4 | yes |
-| axa3 | `reaxt_axa3_1` | 8 | ss_cold | 261.428 | 16069 | 868.1 | 14.9 | yes |
-| kitfa | `kitfa` | 8 | tt | 2.224 | 131 | 316.9 | 1756.8 | yes |
-| kitfa | `kitfa` | 8 | ss | 3.582 | 211 | 255.4 | 1090.6 | yes |
-| kitfa | `kitfa` | 8 | ss_cold | 3.625 | 214 | 250.3 | 1077.5 | yes |
-| rinv | `reaxt_rinv_1` | 8 | tt | 13.615 | 828 | 230.3 | 286.9 | yes |
-| rinv | `reaxt_rinv_1` | 8 | ss | 23.025 | 1400 | 176.7 | 169.7 | yes |
-| rinv | `reaxt_rinv_1` | 8 | ss_cold | 14.453 | 871 | 167.2 | 270.3 | yes |
+| fa10 | `reaxt_fa10_1` | 8 | tt | 30.781 | 1892 | 453.1 | 126.9 | yes |
+| fa10 | `reaxt_fa10_1` | 8 | ss | 58.614 | 3603 | 368.6 | 66.6 | yes |
+| fa10 | `reaxt_fa10_1` | 8 | ss_cold | 99.192 | 6074 | 328.2 | 39.4 | yes |
+| axa1 | `reaxt_axa1_1` | 8 | tt | 2.736 | 163 | 108.5 | 1427.8 | yes |
+| axa1 | `reaxt_axa1_1` | 8 | ss | 5.178 | 309 | 85.9 | 754.5 | yes |
+| axa1 | `reaxt_axa1_1` | 8 | ss_cold | 348.409 | 21698 | 355.6 | 11.2 | yes |
+| axa2 | `reaxt_axa2_1` | 8 | tt | 44.390 | 2732 | 495.0 | 88.0 | yes |
+| axa2 | `reaxt_axa2_1` | 8 | ss | 73.159 | 4502 | 346.8 | 53.4 | yes |
+| axa2 | `reaxt_axa2_1` | 8 | ss_cold | 161.175 | 9871 | 539.9 | 24.2 | yes |
+| axa3 | `reaxt_axa3_1` | 8 | tt | 45.707 | 2814 | 508.8 | 85.5 | yes |
+| axa3 | `reaxt_axa3_1` | 8 | ss | 75.545 | 4649 | 357.6 | 51.7 | yes |
+| axa3 | `reaxt_axa3_1` | 8 | ss_cold | 166.144 | 10178 | 556.1 | 23.5 | yes |
+| kitfa | `kitfa` | 8 | tt | 2.219 | 130 | 316.6 | 1760.4 | yes |
+| kitfa | `kitfa` | 8 | ss | 3.576 | 210 | 255.2 | 1092.3 | yes |
+| kitfa | `kitfa` | 8 | ss_cold | 3.619 | 213 | 250.3 | 1079.3 | yes |
+| rinv | `reaxt_rinv_1` | 8 | tt | 13.612 | 828 | 230.3 | 287.0 | yes |
+| rinv | `reaxt_rinv_1` | 8 | ss | 23.024 | 1400 | 176.7 | 169.7 | yes |
+| rinv | `reaxt_rinv_1` | 8 | ss_cold | 14.450 | 871 | 167.3 | 270.3 | yes |
 
 ## Rings not measured
 
-- axa1 at ss_cold: starts, but makes only 4 rising edges in 8000 ns after the enable, 5 are needed, with cycles of 3342, 2321, 1836 ns
+Every ring is measured at every corner.
 
 ## Delay per stage against a second figure
 
@@ -39,9 +39,9 @@ At tt, the delay per stage is set beside the mean Cout delay to a full-swing lev
 
 | Ring | Ring stage (ps) | Second figure (ps) | Ratio | Result | Second figure from |
 |---|---|---|---|---|---|
-| fa10 | 2297 | 2262 | 1.02 | within a factor of 2 | study bench |
-| axa1 | 409 | 484 | 0.85 | within a factor of 2 | study bench |
-| axa2 | 1855 | 2210 | 0.84 | within a factor of 2 | study bench |
-| axa3 | 1936 | 2214 | 0.87 | within a factor of 2 | study bench |
-| kitfa | 131 | 138 | 0.95 | within a factor of 2 | study bench |
+| fa10 | 1892 | 1862 | 1.02 | within a factor of 2 | study bench |
+| axa1 | 163 | 242 | 0.67 | within a factor of 2 | study bench |
+| axa2 | 2732 | 2986 | 0.92 | within a factor of 2 | study bench |
+| axa3 | 2814 | 3000 | 0.94 | within a factor of 2 | study bench |
+| kitfa | 130 | 138 | 0.95 | within a factor of 2 | study bench |
 | rinv | 828 | 867 | 0.95 | within a factor of 2 | tt Liberty |

@@ -10,22 +10,19 @@ The cell implements Sum = XNOR(XNOR(X, Y), Cin) and Cout = XNOR(X, Y) ? X : Cin.
 
 | X Y Cin | Circuit Cout Sum | ED | Equations Cout Sum | ED | Table 1 Cout Sum | ED | Walk tt 20 ns | Walk tt 1 us | Walk ss 20 ns | Walk ss 1 us | Walk ss_cold 20 ns | Walk ss_cold 1 us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 0 0 | 0 0 | 0 | 0 0 | 0 | 0 0 | - | 0 0 | 0 0 | 0 0 | 0 0 | 0 ? | 0 0 |
-| 0 0 1 | 0 1 | 0 | 0 1 | 0 | 0 1 | - | 0 1 | 0 1 | 0 1 | 0 1 | 0 ? | 0 1 |
-| 0 1 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | - | 0 1 | 0 1 | 0 1 | 0 1 | ? 1 | 0 1 |
-| 0 1 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | - | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
-| 1 0 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | - | ? 1 | 0 1 | ? 1 | 0 1 | ? 1 | ? 1 |
-| 1 0 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | - | 1 0 | 1 0 | 1 0 | 1 0 | 1 ? | 1 0 |
-| 1 1 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | - | ? 0 | 1 0 | ? 0 | 1 0 | ? ? | ? 0 |
+| 0 0 0 | 0 0 | 0 | 0 0 | 0 | 0 0 | - | 0 0 | 0 0 | 0 0 | 0 0 | ? ? | 0 0 |
+| 0 0 1 | 0 1 | 0 | 0 1 | 0 | 0 1 | - | 0 1 | 0 1 | 0 1 | 0 1 | ? ? | 0 1 |
+| 0 1 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | - | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 |
+| 0 1 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | - | 1 0 | 1 0 | 1 0 | 1 0 | ? 0 | 1 0 |
+| 1 0 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | - | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 |
+| 1 0 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | - | 1 0 | 1 0 | 1 0 | 1 0 | ? 0 | 1 0 |
+| 1 1 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | - | 1 0 | 1 0 | 1 0 | 1 0 | 1 ? | 1 0 |
 | 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | - | 1 1 | 1 1 | 1 1 | 1 1 | 1 ? | 1 1 |
 
 - Cout: the circuit follows Table 1 in every row.
 - Sum: the circuit follows Table 1 in every row.
-- Cout: in the walk at tt, read at 20 ns, at least one transition into rows 100 and 110 reads the wrong value or no valid level.
-- Cout: in the walk at ss, read at 20 ns, at least one transition into rows 100 and 110 reads the wrong value or no valid level.
-- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 010, 100 and 110 reads the wrong value or no valid level.
-- Sum: in the walk at ss_cold, read at 20 ns, at least one transition into rows 000, 001, 101, 110 and 111 reads the wrong value or no valid level.
-- Cout: in the walk at ss_cold, read at 1 us, at least one transition into rows 100 and 110 reads the wrong value or no valid level.
+- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 000, 001, 011 and 101 reads the wrong value or no valid level.
+- Sum: in the walk at ss_cold, read at 20 ns, at least one transition into rows 000, 001, 110 and 111 reads the wrong value or no valid level.
 
 ## reaxt_axa1_1 (AXA1)
 
@@ -39,13 +36,13 @@ The cell implements Sum = Cin and Cout = (X xor Y) ? NOT Cin : X. A walk column 
 | 0 1 1 | 0 1 | 1 | 0 1 | 1 | 0 1 | 1 | 0 1 | 0 1 | 0 1 | 0 1 | ? 1 | 0 1 |
 | 1 0 0 | 1 0 | 1 | 1 0 | 1 | 1 0 | 1 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
 | 1 0 1 | 0 1 | 1 | 0 1 | 1 | 0 1 | 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 |
-| 1 1 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
-| 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | 0 | 1 1 | 1 1 | 1 1 | 1 1 | 1 1 | 1 1 |
+| 1 1 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | ? 0 | 1 0 |
+| 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | 0 | 1 1 | 1 1 | 1 1 | 1 1 | ? 1 | 1 1 |
 
 - Cout: equation 3 as printed differs from Table 1 in rows 000, 001 and 010.
 - Cout: the circuit follows Table 1 in every row.
 - Sum: the circuit follows Table 1 in every row.
-- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into row 011 reads the wrong value or no valid level.
+- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 011, 110 and 111 reads the wrong value or no valid level.
 
 ## reaxt_axa2_1 (AXA2)
 
@@ -55,21 +52,19 @@ The cell implements Sum = XNOR(X, Y) and Cout = XNOR(X, Y) ? X : Cin. A walk col
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0 0 0 | 0 1 | 1 | 0 1 | 1 | 0 1 | 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 |
 | 0 0 1 | 0 1 | 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 |
-| 0 1 0 | 0 0 | 1 | 0 0 | 1 | 0 0 | 1 | 0 0 | 0 0 | 0 0 | 0 0 | ? 0 | 0 0 |
+| 0 1 0 | 0 0 | 1 | 0 0 | 1 | 0 0 | 1 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 |
 | 0 1 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
-| 1 0 0 | 0 0 | 1 | 0 0 | 1 | 0 0 | 1 | ? 0 | 0 0 | ? 0 | 0 0 | ? ? | ? 0 |
-| 1 0 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 ? | 1 0 |
-| 1 1 0 | 1 1 | 1 | 1 1 | 1 | 1 1 | 1 | ? 1 | ? 1 | ? 1 | 1 1 | ? ? | ? 1 |
-| 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | 0 | 1 1 | 1 1 | 1 1 | 1 1 | 1 ? | 1 1 |
+| 1 0 0 | 0 0 | 1 | 0 0 | 1 | 0 0 | 1 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 |
+| 1 0 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
+| 1 1 0 | 1 1 | 1 | 1 1 | 1 | 1 1 | 1 | ? 1 | 1 1 | ? 1 | 1 1 | ? 1 | ? 1 |
+| 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | 0 | ? 1 | 1 1 | ? 1 | 1 1 | ? 1 | ? 1 |
 
 - Cout: the circuit follows Table 1 in every row.
 - Sum: the circuit follows Table 1 in every row.
-- Cout: in the walk at tt, read at 20 ns, at least one transition into rows 100 and 110 reads the wrong value or no valid level.
-- Cout: in the walk at tt, read at 1 us, at least one transition into row 110 reads the wrong value or no valid level.
-- Cout: in the walk at ss, read at 20 ns, at least one transition into rows 100 and 110 reads the wrong value or no valid level.
-- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 010, 100 and 110 reads the wrong value or no valid level.
-- Sum: in the walk at ss_cold, read at 20 ns, at least one transition into rows 100, 101, 110 and 111 reads the wrong value or no valid level.
-- Cout: in the walk at ss_cold, read at 1 us, at least one transition into rows 100 and 110 reads the wrong value or no valid level.
+- Cout: in the walk at tt, read at 20 ns, at least one transition into rows 110 and 111 reads the wrong value or no valid level.
+- Cout: in the walk at ss, read at 20 ns, at least one transition into rows 110 and 111 reads the wrong value or no valid level.
+- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 110 and 111 reads the wrong value or no valid level.
+- Cout: in the walk at ss_cold, read at 1 us, at least one transition into rows 110 and 111 reads the wrong value or no valid level.
 
 ## reaxt_axa3_1 (AXA3)
 
@@ -78,25 +73,24 @@ The cell implements Sum = XNOR(X, Y) AND Cin and Cout = XNOR(X, Y) ? X : Cin. A 
 | X Y Cin | Circuit Cout Sum | ED | Equations Cout Sum | ED | Table 1 Cout Sum | ED | Walk tt 20 ns | Walk tt 1 us | Walk ss 20 ns | Walk ss 1 us | Walk ss_cold 20 ns | Walk ss_cold 1 us |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | 0 0 0 | 0 0 | 0 | 0 1 | 1 | 0 0 | 0 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 |
-| 0 0 1 | 0 1 | 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | 0 1 | 0 1 | 0 1 | 0 ? | 0 1 |
-| 0 1 0 | 0 0 | 1 | 0 1 | 0 | 0 0 | 1 | 0 0 | 0 0 | 0 0 | 0 0 | ? ? | 0 0 |
-| 0 1 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 ? | 1 0 |
-| 1 0 0 | 0 0 | 1 | 0 1 | 0 | 0 0 | 1 | ? 0 | 0 0 | ? ? | 0 0 | ? 0 | ? 0 |
-| 1 0 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 ? | 1 0 | 1 ? | 1 0 | 1 ? | 1 ? |
+| 0 0 1 | 0 1 | 0 | 0 1 | 0 | 0 1 | 0 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 | 0 1 |
+| 0 1 0 | 0 0 | 1 | 0 1 | 0 | 0 0 | 1 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 |
+| 0 1 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
+| 1 0 0 | 0 0 | 1 | 0 1 | 0 | 0 0 | 1 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 | 0 0 |
+| 1 0 1 | 1 0 | 0 | 1 0 | 0 | 1 0 | 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 | 1 0 |
 | 1 1 0 | 1 0 | 0 | 1 1 | 1 | 1 0 | 0 | ? 0 | 1 0 | ? 0 | 1 0 | ? 0 | ? 0 |
-| 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | 0 | ? ? | 1 1 | ? ? | 1 1 | ? ? | ? ? |
+| 1 1 1 | 1 1 | 0 | 1 1 | 0 | 1 1 | 0 | 1 ? | 1 1 | 1 1 | 1 1 | ? ? | ? ? |
 
 - Cout: the circuit follows Table 1 in every row.
 - Sum: equation 6 as printed differs from Table 1 in rows 000, 010, 100 and 110.
 - Sum: the circuit follows Table 1 in every row.
-- Cout: in the walk at tt, read at 20 ns, at least one transition into rows 100, 110 and 111 reads the wrong value or no valid level.
-- Sum: in the walk at tt, read at 20 ns, at least one transition into rows 101 and 111 reads the wrong value or no valid level.
-- Cout: in the walk at ss, read at 20 ns, at least one transition into rows 100, 110 and 111 reads the wrong value or no valid level.
-- Sum: in the walk at ss, read at 20 ns, at least one transition into rows 100, 101 and 111 reads the wrong value or no valid level.
-- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 010, 100, 110 and 111 reads the wrong value or no valid level.
-- Sum: in the walk at ss_cold, read at 20 ns, at least one transition into rows 001, 010, 011, 101 and 111 reads the wrong value or no valid level.
-- Cout: in the walk at ss_cold, read at 1 us, at least one transition into rows 100, 110 and 111 reads the wrong value or no valid level.
-- Sum: in the walk at ss_cold, read at 1 us, at least one transition into rows 101 and 111 reads the wrong value or no valid level.
+- Cout: in the walk at tt, read at 20 ns, at least one transition into row 110 reads the wrong value or no valid level.
+- Sum: in the walk at tt, read at 20 ns, at least one transition into row 111 reads the wrong value or no valid level.
+- Cout: in the walk at ss, read at 20 ns, at least one transition into row 110 reads the wrong value or no valid level.
+- Cout: in the walk at ss_cold, read at 20 ns, at least one transition into rows 110 and 111 reads the wrong value or no valid level.
+- Sum: in the walk at ss_cold, read at 20 ns, at least one transition into row 111 reads the wrong value or no valid level.
+- Cout: in the walk at ss_cold, read at 1 us, at least one transition into rows 110 and 111 reads the wrong value or no valid level.
+- Sum: in the walk at ss_cold, read at 1 us, at least one transition into row 111 reads the wrong value or no valid level.
 
 ## Total error distances
 
@@ -113,27 +107,27 @@ The timed walks give these totals, undecided where a row has no single reading.
 
 | Cell | Corner | Read at | Undecided rows | TED |
 |---|---|---|---|---|
-| reaxt_fa10_1 | tt | 20 ns | 100 and 110 | undecided |
+| reaxt_fa10_1 | tt | 20 ns | none | 0 |
 | reaxt_fa10_1 | tt | 1 us | none | 0 |
-| reaxt_fa10_1 | ss | 20 ns | 100 and 110 | undecided |
+| reaxt_fa10_1 | ss | 20 ns | none | 0 |
 | reaxt_fa10_1 | ss | 1 us | none | 0 |
-| reaxt_fa10_1 | ss_cold | 20 ns | 000, 001, 010, 100, 101, 110 and 111 | undecided |
-| reaxt_fa10_1 | ss_cold | 1 us | 100 and 110 | undecided |
+| reaxt_fa10_1 | ss_cold | 20 ns | 000, 001, 011, 101, 110 and 111 | undecided |
+| reaxt_fa10_1 | ss_cold | 1 us | none | 0 |
 | reaxt_axa1_1 | tt | 20 ns | none | 4 |
 | reaxt_axa1_1 | tt | 1 us | none | 4 |
 | reaxt_axa1_1 | ss | 20 ns | none | 4 |
 | reaxt_axa1_1 | ss | 1 us | none | 4 |
-| reaxt_axa1_1 | ss_cold | 20 ns | 011 | undecided |
+| reaxt_axa1_1 | ss_cold | 20 ns | 011, 110 and 111 | undecided |
 | reaxt_axa1_1 | ss_cold | 1 us | none | 4 |
-| reaxt_axa2_1 | tt | 20 ns | 100 and 110 | undecided |
-| reaxt_axa2_1 | tt | 1 us | 110 | undecided |
-| reaxt_axa2_1 | ss | 20 ns | 100 and 110 | undecided |
+| reaxt_axa2_1 | tt | 20 ns | 110 and 111 | undecided |
+| reaxt_axa2_1 | tt | 1 us | none | 4 |
+| reaxt_axa2_1 | ss | 20 ns | 110 and 111 | undecided |
 | reaxt_axa2_1 | ss | 1 us | none | 4 |
-| reaxt_axa2_1 | ss_cold | 20 ns | 010, 100, 101, 110 and 111 | undecided |
-| reaxt_axa2_1 | ss_cold | 1 us | 100 and 110 | undecided |
-| reaxt_axa3_1 | tt | 20 ns | 100, 101, 110 and 111 | undecided |
+| reaxt_axa2_1 | ss_cold | 20 ns | 110 and 111 | undecided |
+| reaxt_axa2_1 | ss_cold | 1 us | 110 and 111 | undecided |
+| reaxt_axa3_1 | tt | 20 ns | 110 and 111 | undecided |
 | reaxt_axa3_1 | tt | 1 us | none | 2 |
-| reaxt_axa3_1 | ss | 20 ns | 100, 101, 110 and 111 | undecided |
+| reaxt_axa3_1 | ss | 20 ns | 110 | undecided |
 | reaxt_axa3_1 | ss | 1 us | none | 2 |
-| reaxt_axa3_1 | ss_cold | 20 ns | 001, 010, 011, 100, 101, 110 and 111 | undecided |
-| reaxt_axa3_1 | ss_cold | 1 us | 100, 101, 110 and 111 | undecided |
+| reaxt_axa3_1 | ss_cold | 20 ns | 110 and 111 | undecided |
+| reaxt_axa3_1 | ss_cold | 1 us | 110 and 111 | undecided |

@@ -8,18 +8,18 @@ Run `python -m reaxt.study.walk` with ngspice-45 at tt (mos_tt, 1.2 V, 25 C), ss
 
 | Cell | Corner | Not valid at 20 ns | Not valid at 1 us |
 |---|---|---|---|
-| reaxt_fa10_1 | tt | 010 > 110 (Cout), 111 > 100 (Cout), 100 > 110 (Cout) and 110 > 100 (Cout) | none |
-| reaxt_fa10_1 | ss | 010 > 110 (Cout), 111 > 100 (Cout), 100 > 110 (Cout) and 110 > 100 (Cout) | none |
-| reaxt_fa10_1 | ss_cold | 111 > 000 (Sum), 000 > 001 (Sum), 001 > 000 (Sum), 010 > 000 (Sum), 100 > 000 (Sum), 000 > 111 (Sum), 011 > 001 (Sum), 001 > 101 (Sum), 101 > 001 (Sum), 001 > 110 (Sum), 110 > 001 (Sum), 111 > 010 (Cout), 011 > 010 (Cout), 010 > 101 (Sum), 101 > 010 (Cout), 010 > 110 (Sum, Cout), 011 > 111 (Sum), 111 > 100 (Cout), 100 > 100 (Cout), 100 > 101 (Sum), 101 > 100 (Cout), 100 > 110 (Sum), 110 > 100 (Cout), 111 > 101 (Sum), 101 > 111 (Sum), 111 > 110 (Sum) and 110 > 111 (Sum) | 010 > 110 (Cout), 111 > 100 (Cout), 100 > 100 (Cout), 101 > 100 (Cout) and 110 > 100 (Cout) |
+| reaxt_fa10_1 | tt | none | none |
+| reaxt_fa10_1 | ss | none | none |
+| reaxt_fa10_1 | ss_cold | 111 > 000 (Sum, Cout), 000 > 001 (Sum), 001 > 000 (Sum), 010 > 000 (Sum), 000 > 011 (Cout), 100 > 000 (Sum), 000 > 101 (Cout), 110 > 000 (Cout), 000 > 111 (Sum), 111 > 001 (Cout), 001 > 011 (Cout), 011 > 001 (Sum, Cout), 101 > 001 (Sum, Cout), 001 > 110 (Sum), 110 > 001 (Sum, Cout), 010 > 011 (Cout), 010 > 101 (Cout), 010 > 110 (Sum), 100 > 011 (Cout), 011 > 111 (Sum), 100 > 101 (Cout), 100 > 110 (Sum), 101 > 111 (Sum), 111 > 110 (Sum) and 110 > 111 (Sum) | none |
 | reaxt_axa1_1 | tt | none | none |
 | reaxt_axa1_1 | ss | none | none |
-| reaxt_axa1_1 | ss_cold | 010 > 011 (Cout) and 111 > 011 (Cout) | none |
-| reaxt_axa2_1 | tt | 010 > 110 (Cout), 111 > 100 (Cout), 101 > 100 (Cout), 100 > 110 (Cout) and 110 > 100 (Cout) | 010 > 110 (Cout) and 100 > 110 (Cout) |
-| reaxt_axa2_1 | ss | 010 > 110 (Cout), 111 > 100 (Cout), 100 > 110 (Cout) and 110 > 100 (Cout) | none |
-| reaxt_axa2_1 | ss_cold | 000 > 100 (Sum), 000 > 101 (Sum), 001 > 100 (Sum), 001 > 101 (Sum), 111 > 010 (Cout), 011 > 010 (Cout), 101 > 010 (Cout), 010 > 110 (Sum, Cout), 010 > 111 (Sum), 011 > 110 (Sum), 011 > 111 (Sum), 111 > 100 (Sum, Cout), 100 > 100 (Cout), 101 > 100 (Cout), 100 > 110 (Sum), 110 > 100 (Sum, Cout), 100 > 111 (Sum), 111 > 101 (Sum), 101 > 110 (Sum), 110 > 101 (Sum) and 101 > 111 (Sum) | 010 > 110 (Cout), 111 > 100 (Cout), 100 > 100 (Cout), 101 > 100 (Cout) and 110 > 100 (Cout) |
-| reaxt_axa3_1 | tt | 001 > 101 (Sum), 010 > 110 (Cout), 010 > 111 (Sum, Cout), 011 > 111 (Sum), 111 > 100 (Cout), 100 > 110 (Cout), 110 > 100 (Cout), 100 > 111 (Sum), 111 > 101 (Sum) and 101 > 111 (Sum) | none |
-| reaxt_axa3_1 | ss | 001 > 101 (Sum), 010 > 110 (Cout), 010 > 111 (Sum, Cout), 011 > 111 (Sum), 111 > 100 (Sum, Cout), 100 > 110 (Cout), 110 > 100 (Cout), 100 > 111 (Sum), 111 > 101 (Sum) and 101 > 111 (Sum) | none |
-| reaxt_axa3_1 | ss_cold | 000 > 001 (Sum), 001 > 010 (Sum), 010 > 001 (Sum), 001 > 011 (Sum), 011 > 001 (Sum), 100 > 001 (Sum), 001 > 101 (Sum), 110 > 001 (Sum), 111 > 010 (Sum, Cout), 011 > 010 (Cout), 101 > 010 (Cout), 010 > 110 (Cout), 010 > 111 (Sum, Cout), 011 > 111 (Sum), 111 > 100 (Cout), 100 > 100 (Cout), 101 > 100 (Cout), 100 > 110 (Cout), 110 > 100 (Cout), 100 > 111 (Sum, Cout), 101 > 111 (Sum) and 110 > 111 (Sum) | 001 > 101 (Sum), 010 > 110 (Cout), 010 > 111 (Sum), 011 > 111 (Sum), 111 > 100 (Cout), 100 > 100 (Cout), 100 > 110 (Cout), 110 > 100 (Cout), 100 > 111 (Sum, Cout) and 101 > 111 (Sum) |
+| reaxt_axa1_1 | ss_cold | 000 > 110 (Cout), 000 > 111 (Cout), 001 > 110 (Cout), 001 > 111 (Cout), 111 > 011 (Cout), 011 > 110 (Cout) and 011 > 111 (Cout) | none |
+| reaxt_axa2_1 | tt | 010 > 110 (Cout), 010 > 111 (Cout), 100 > 110 (Cout) and 100 > 111 (Cout) | none |
+| reaxt_axa2_1 | ss | 010 > 110 (Cout), 010 > 111 (Cout), 100 > 110 (Cout) and 100 > 111 (Cout) | none |
+| reaxt_axa2_1 | ss_cold | 010 > 110 (Cout), 010 > 111 (Cout), 100 > 110 (Cout) and 100 > 111 (Cout) | 010 > 110 (Cout), 010 > 111 (Cout), 100 > 110 (Cout) and 100 > 111 (Cout) |
+| reaxt_axa3_1 | tt | 010 > 110 (Cout), 011 > 111 (Sum), 100 > 110 (Cout), 100 > 111 (Sum) and 101 > 111 (Sum) | none |
+| reaxt_axa3_1 | ss | 100 > 110 (Cout) | none |
+| reaxt_axa3_1 | ss_cold | 010 > 110 (Cout), 010 > 111 (Sum, Cout), 011 > 111 (Sum), 100 > 110 (Cout), 100 > 111 (Sum, Cout) and 101 > 111 (Sum) | 010 > 110 (Cout), 010 > 111 (Sum, Cout), 011 > 111 (Sum), 100 > 110 (Cout), 100 > 111 (Sum, Cout) and 101 > 111 (Sum) |
 
 ## Passed levels
 
@@ -27,27 +27,27 @@ The lowest passed high is the lowest voltage of an output that should be high, o
 
 | Cell | Corner | Read at | Lowest high (V) | Where | Highest low (V) | Where |
 |---|---|---|---|---|---|---|
-| reaxt_fa10_1 | tt | 20 ns | 0.484 | Cout 010 > 110 | 0.707 | Cout 111 > 100 |
-| reaxt_fa10_1 | tt | 1 us | 0.683 | Cout 010 > 110 | 0.498 | Cout 110 > 100 |
-| reaxt_fa10_1 | ss | 20 ns | 0.421 | Cout 010 > 110 | 0.635 | Cout 111 > 100 |
-| reaxt_fa10_1 | ss | 1 us | 0.678 | Cout 010 > 110 | 0.372 | Cout 110 > 100 |
-| reaxt_fa10_1 | ss_cold | 20 ns | 0.442 | Cout 010 > 110 | 1.003 | Sum 001 > 101 |
-| reaxt_fa10_1 | ss_cold | 1 us | 0.450 | Cout 010 > 110 | 0.732 | Cout 111 > 100 |
-| reaxt_axa1_1 | tt | 20 ns | 1.199 | Cout 001 > 111 | 0.001 | Cout 111 > 101 |
-| reaxt_axa1_1 | tt | 1 us | 1.200 | Cout 000 > 111 | 0.000 | Cout 010 > 101 |
-| reaxt_axa1_1 | ss | 20 ns | 1.079 | Cout 000 > 111 | 0.001 | Cout 111 > 101 |
-| reaxt_axa1_1 | ss | 1 us | 1.080 | Cout 000 > 111 | 0.000 | Cout 111 > 101 |
-| reaxt_axa1_1 | ss_cold | 20 ns | 1.031 | Cout 000 > 111 | 0.814 | Cout 010 > 011 |
-| reaxt_axa1_1 | ss_cold | 1 us | 1.080 | Cout 000 > 110 | 0.000 | Cout 010 > 011 |
-| reaxt_axa2_1 | tt | 20 ns | 0.457 | Cout 010 > 110 | 0.737 | Cout 111 > 100 |
-| reaxt_axa2_1 | tt | 1 us | 0.635 | Cout 100 > 110 | 0.540 | Cout 111 > 100 |
-| reaxt_axa2_1 | ss | 20 ns | 0.389 | Cout 010 > 110 | 0.671 | Cout 111 > 100 |
-| reaxt_axa2_1 | ss | 1 us | 0.633 | Cout 100 > 110 | 0.406 | Cout 110 > 100 |
-| reaxt_axa2_1 | ss_cold | 20 ns | 0.439 | Cout 010 > 110 | 0.955 | Cout 111 > 100 |
-| reaxt_axa2_1 | ss_cold | 1 us | 0.448 | Cout 010 > 110 | 0.754 | Cout 111 > 100 |
-| reaxt_axa3_1 | tt | 20 ns | 0.493 | Cout 100 > 110 | 0.705 | Sum 001 > 101 |
-| reaxt_axa3_1 | tt | 1 us | 0.691 | Cout 100 > 110 | 0.491 | Sum 111 > 101 |
-| reaxt_axa3_1 | ss | 20 ns | 0.435 | Cout 010 > 110 | 0.634 | Sum 001 > 101 |
-| reaxt_axa3_1 | ss | 1 us | 0.685 | Cout 100 > 110 | 0.366 | Sum 111 > 101 |
-| reaxt_axa3_1 | ss_cold | 20 ns | 0.183 | Sum 101 > 111 | 0.738 | Cout 111 > 100 |
-| reaxt_axa3_1 | ss_cold | 1 us | 0.350 | Sum 011 > 111 | 0.634 | Sum 001 > 101 |
+| reaxt_fa10_1 | tt | 20 ns | 0.770 | Sum 101 > 111 | 0.388 | Sum 010 > 110 |
+| reaxt_fa10_1 | tt | 1 us | 0.900 | Sum 101 > 111 | 0.264 | Sum 010 > 110 |
+| reaxt_fa10_1 | ss | 20 ns | 0.665 | Sum 101 > 111 | 0.354 | Sum 100 > 110 |
+| reaxt_fa10_1 | ss | 1 us | 0.831 | Sum 101 > 111 | 0.204 | Sum 100 > 110 |
+| reaxt_fa10_1 | ss_cold | 20 ns | 0.531 | Sum 011 > 111 | 0.543 | Sum 010 > 110 |
+| reaxt_fa10_1 | ss_cold | 1 us | 0.654 | Sum 101 > 111 | 0.400 | Sum 010 > 110 |
+| reaxt_axa1_1 | tt | 20 ns | 1.197 | Cout 011 > 110 | 0.000 | Sum 100 > 000 |
+| reaxt_axa1_1 | tt | 1 us | 1.200 | Cout 000 > 111 | 0.000 | Sum 100 > 000 |
+| reaxt_axa1_1 | ss | 20 ns | 1.077 | Cout 000 > 111 | 0.000 | Sum 100 > 000 |
+| reaxt_axa1_1 | ss | 1 us | 1.080 | Cout 000 > 111 | 0.000 | Sum 001 > 010 |
+| reaxt_axa1_1 | ss_cold | 20 ns | 0.526 | Cout 000 > 111 | 0.786 | Cout 111 > 011 |
+| reaxt_axa1_1 | ss_cold | 1 us | 1.080 | Cout 000 > 110 | 0.000 | Sum 100 > 000 |
+| reaxt_axa2_1 | tt | 20 ns | 0.614 | Cout 100 > 110 | 0.414 | Cout 111 > 100 |
+| reaxt_axa2_1 | tt | 1 us | 0.863 | Cout 100 > 110 | 0.298 | Cout 111 > 100 |
+| reaxt_axa2_1 | ss | 20 ns | 0.564 | Cout 100 > 110 | 0.376 | Cout 110 > 100 |
+| reaxt_axa2_1 | ss | 1 us | 0.879 | Cout 100 > 110 | 0.222 | Cout 111 > 100 |
+| reaxt_axa2_1 | ss_cold | 20 ns | 0.438 | Cout 100 > 110 | 0.520 | Cout 111 > 100 |
+| reaxt_axa2_1 | ss_cold | 1 us | 0.517 | Cout 100 > 110 | 0.387 | Cout 111 > 100 |
+| reaxt_axa3_1 | tt | 20 ns | 0.622 | Cout 100 > 110 | 0.414 | Sum 001 > 011 |
+| reaxt_axa3_1 | tt | 1 us | 0.870 | Cout 100 > 110 | 0.298 | Sum 001 > 101 |
+| reaxt_axa3_1 | ss | 20 ns | 0.577 | Cout 100 > 110 | 0.376 | Sum 001 > 101 |
+| reaxt_axa3_1 | ss | 1 us | 0.889 | Cout 100 > 110 | 0.222 | Sum 001 > 101 |
+| reaxt_axa3_1 | ss_cold | 20 ns | 0.383 | Sum 101 > 111 | 0.520 | Cout 111 > 010 |
+| reaxt_axa3_1 | ss_cold | 1 us | 0.520 | Cout 100 > 110 | 0.387 | Cout 111 > 100 |

@@ -20,20 +20,20 @@ The weakest passed high and low are taken over the nominal runs of every cell be
 
 | Corner | Weakest high (V) | Where | Weakest low (V) | Where |
 |---|---|---|---|---|
-| tt | 0.661 | reaxt_axa2_1 Cout 010 > 110 | 0.536 | reaxt_axa2_1 Cout 111 > 100 |
-| ss | 0.637 | reaxt_axa2_1 Cout 100 > 110 | 0.416 | reaxt_axa2_1 Cout 110 > 100 |
-| ss_cold | 0.339 | reaxt_fa10_1 Cout 010 > 110 | 0.738 | reaxt_fa10_1 Cout 111 > 100 |
+| tt | 0.851 | reaxt_axa2_1 Cout 100 > 110 | 0.303 | reaxt_axa3_1 Cout 110 > 100 |
+| ss | 0.825 | reaxt_fa10_1 Sum 101 > 111 | 0.227 | reaxt_axa3_1 Cout 110 > 100 |
+| ss_cold | 0.512 | reaxt_axa2_1 Cout 100 > 110 | 0.407 | reaxt_fa10_1 Sum 010 > 110 |
 
 The trip point is the input at which the output crosses half the supply. The static current is drawn from the inverter's own supply with the weakest high or the weakest low at its input. The kit's `sg13g2_inv_1` stands beside reaxt_rinv_1 on the same input, for comparison.
 
 | Corner | Inverter | Trip point (V) | Current at weakest high (nA) | Current at weakest low (nA) |
 |---|---|---|---|---|
-| tt | reaxt_rinv_1 | 0.580 | 1390 | 2076 |
-| tt | sg13g2_inv_1 | 0.606 | 10231 | 8158 |
-| ss | reaxt_rinv_1 | 0.529 | 437 | 571 |
-| ss | sg13g2_inv_1 | 0.545 | 2595 | 1372 |
-| ss_cold | reaxt_rinv_1 | 0.517 | 25.2 | 1.73 |
-| ss_cold | sg13g2_inv_1 | 0.542 | 1.49 | 2.9 |
+| tt | reaxt_rinv_1 | 0.580 | 71.8 | 169 |
+| tt | sg13g2_inv_1 | 0.606 | 386 | 67.4 |
+| ss | reaxt_rinv_1 | 0.529 | 16.7 | 49.8 |
+| ss | sg13g2_inv_1 | 0.545 | 72.4 | 21.6 |
+| ss_cold | reaxt_rinv_1 | 0.517 | 836 | 161 |
+| ss_cold | sg13g2_inv_1 | 0.542 | 765 | 19.3 |
 
 ## Margins under mismatch
 
@@ -41,23 +41,23 @@ The high margin is the least passed high less the trip point of the inverter tha
 
 | Cell | Corner | Cout trip mean (V) | Cout trip sigma (mV) | High margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Low margin mean (mV) | Sigma (mV) | Mean less 3 sigma (mV) | Readout yield |
 |---|---|---|---|---|---|---|---|---|---|---|
-| reaxt_axa2_1 | tt | 0.580 | 3.1 | 84.4 | 15.8 | 37.0 | 43.7 | 5.0 | 28.7 | 100% |
-| reaxt_axa2_1 | ss | 0.529 | 3.1 | 111.9 | 15.7 | 64.9 | 111.4 | 4.4 | 98.3 | 100% |
-| reaxt_axa3_1 | tt | 0.580 | 2.0 | 106.7 | 19.4 | 48.5 | 83.6 | 5.3 | 67.6 | 100% |
-| reaxt_axa3_1 | ss | 0.529 | 2.0 | 137.7 | 19.6 | 78.9 | 149.8 | 4.4 | 136.6 | 100% |
-| reaxt_fa10_1 | tt | 0.581 | 3.6 | 107.0 | 11.5 | 72.7 | 78.0 | 5.1 | 62.8 | 100% |
-| reaxt_fa10_1 | ss | 0.529 | 3.4 | 136.8 | 10.5 | 105.2 | 143.1 | 4.5 | 129.5 | 100% |
+| reaxt_axa2_1 | tt | 0.580 | 3.1 | 270.0 | 4.8 | 255.7 | 278.7 | 4.0 | 266.6 | 100% |
+| reaxt_axa2_1 | ss | 0.529 | 3.1 | 340.4 | 4.5 | 327.0 | 303.7 | 4.0 | 291.8 | 100% |
+| reaxt_axa3_1 | tt | 0.580 | 2.0 | 280.5 | 6.2 | 261.9 | 274.0 | 2.4 | 266.8 | 100% |
+| reaxt_axa3_1 | ss | 0.529 | 2.0 | 351.6 | 5.8 | 334.3 | 298.8 | 2.2 | 292.1 | 100% |
+| reaxt_fa10_1 | tt | 0.581 | 3.6 | 315.5 | 11.8 | 280.0 | 307.1 | 3.7 | 296.0 | 100% |
+| reaxt_fa10_1 | ss | 0.529 | 3.4 | 298.0 | 11.0 | 265.1 | 316.2 | 3.6 | 305.2 | 100% |
 
 ## Nominal margins
 
 | Cell | Corner | High margin (mV) | Low margin (mV) | Every read right |
 |---|---|---|---|---|
-| reaxt_axa2_1 | tt | 80.4 | 44.6 | yes |
-| reaxt_axa2_1 | ss | 108.1 | 112.8 | yes |
-| reaxt_axa2_1 | ss_cold | -174.8 | 11.5 | no |
-| reaxt_axa3_1 | tt | 115.7 | 83.4 | yes |
-| reaxt_axa3_1 | ss | 146.6 | 149.4 | yes |
-| reaxt_axa3_1 | ss_cold | -163.5 | -130.2 | no |
-| reaxt_fa10_1 | tt | 107.4 | 77.2 | yes |
-| reaxt_fa10_1 | ss | 136.7 | 142.6 | yes |
-| reaxt_fa10_1 | ss_cold | -177.8 | -220.9 | no |
+| reaxt_axa2_1 | tt | 270.7 | 277.5 | yes |
+| reaxt_axa2_1 | ss | 341.1 | 302.5 | yes |
+| reaxt_axa2_1 | ss_cold | -4.9 | 125.7 | no |
+| reaxt_axa3_1 | tt | 280.6 | 276.8 | yes |
+| reaxt_axa3_1 | ss | 351.8 | 301.6 | yes |
+| reaxt_axa3_1 | ss_cold | -1.8 | 125.2 | no |
+| reaxt_fa10_1 | tt | 313.4 | 310.2 | yes |
+| reaxt_fa10_1 | ss | 295.9 | 319.9 | yes |
+| reaxt_fa10_1 | ss_cold | 134.9 | 110.7 | yes |
