@@ -14,7 +14,7 @@ REAXT is a library of pass-transistor adder cells for the IHP SG13G2 process. Ev
 | `reaxt_tap_1` | NWell and substrate ties for the tapless cells | 0 | 1 site | |
 | `reaxt_fill_1`, `_2`, `_4`, `_8` | Rails, wells and implant only | 0 | 1, 2, 4 and 8 sites | |
 
-Every cell listed is drawn and passes signoff's drc, abutment, lvs, pex, lef and original checks, every cell with logic passes its logic check at tt and ss, and the Liberty of every cell passes the liberty and arcs checks at tt and ss (`signoff run signoff/reaxt.toml`). The XNOR-based adders pass their levels through pass devices, so their outputs do not reach the rails. They are read 1 us after each input change through `reaxt_rinv_1`, whose trip point lies between their weakest passed levels, and cold ss lies outside their stated range. A row is 3.78 um high, and a site 0.48 um wide.
+Every cell listed is drawn and passes signoff's drc, abutment, lvs, pex, lef and original checks, every cell with logic passes its logic check at tt and ss, and the Liberty of every cell passes the liberty and arcs checks at tt and ss (`signoff run signoff/reaxt.toml`). The XNOR-based adders pass their levels through pass devices, so their outputs do not reach the rails. They are read 1 us after each input change through `reaxt_rinv_1`, whose trip point lies between their weakest passed levels, and cold ss lies outside their stated range. The supply and temperature range in which every adder reads right is stated in `doc/library.md` (Vector time and corners) and in each adder's datasheet. A row is 3.78 um high, and a site 0.48 um wide.
 
 The adders take the paper's pin names X, Y and Cin. AXA1 has no Sum pin, because a schematic cannot short two ports without an element, so its Sum is wired to the Cin net in the block. The datasheet of each cell is in `doc/`, and the study of the adders' energy, levels, Cout delay, leakage, truth tables, error distances and settling beside `kitfa` at three corners is in `doc/study/`.
 

@@ -36,7 +36,8 @@ The reduced-swing cells state the levels that their outputs reach at 1 us (`leve
 |---|---|---|---|---|
 | tt | tt | 1.2 V | 25 C | sign-off |
 | ss | ss | 1.08 V | 125 C | sign-off, worst resistors and capacitors |
-| ss_cold | ss | 1.08 V | -40 C | study (schematic walk, study benches, nominal window run) |
+| Operating range | tt and ss | 1.08 to 1.2 V | 25 to 125 C | every adder reads every transition right in its shuttle slot at its vector time, held by the spec rows `*_slot_misreads` (`benches/slot/`) at both ends of the supply and of the temperature with each process. Points between the ends are not walked |
+| ss_cold | ss | 1.08 V | -40 C | study (schematic walk, study benches, nominal window run), outside the operating range |
 
 ## Liberty
 
@@ -89,7 +90,7 @@ The launching flip-flop was not a cause on the earlier circuits: with an ideal 2
 
 Each adder therefore has a row `plan:cell:restored_variants:path_timing:CELL` in `signoff/pending`, and `make paths` fails when a chain misses without its row or a row's chain agrees. Until a form with buffered pass inputs exists (the at-speed step of the plan), time paths through these cells by simulation; their tables serve area, power and the checks that signoff makes.
 
-Every figure comes from ngspice on the netlist that `signoff extract` writes, with the kit's models, and each trial is the one that signoff's arcs check runs: the cell is started from the operating point of a vector, walks the vectors of the cyclic sequence that lead up to the change with edges of 1/200 of the vector time at 2 fF (at least 50 ps), and then makes the change with a straight ramp at the table's slew, with the table's load on every output. The characteriser starts four vectors ahead of the change, where signoff walks the whole sequence (design review, B6).
+Every figure comes from ngspice on the netlist that `signoff extract` writes, with the kit's models, and each trial is the one that signoff's arcs check runs: the cell is started from the operating point of a vector, walks the vectors of the cyclic sequence that lead up to the change with edges whose slew (20 to 80 %) is 1/200 of the vector time at 2 fF (at least 50 ps), and then makes the change with a straight ramp at the table's slew, with the table's load on every output. The characteriser starts four vectors ahead of the change, where signoff walks the whole sequence (design review, B6).
 
 | Figure | Definition |
 |---|---|

@@ -65,6 +65,8 @@ The figures below come from the run `signoff run signoff/reaxt.toml` on the layo
 
 ## Levels and settling
 
+Read the cell's Cout 20 ns after the inputs change. It reads right on tt and ss silicon from 1.08 to 1.2 V and from 25 to 125 C: the spec row `axa1_slot_misreads` walks the cell in its shuttle slot (`benches/slot/reaxt_axa1_1.sp`, `sg13g2_buf_2` drivers, 2 fF and a flip-flop's D pin on Cout) at both ends of the supply and of the temperature with each process, and every transition reads right at all eight. Points between the ends are not walked. In the run of `signoff run signoff/reaxt.toml` on commit 3610833, Cout's weakest levels in that range are a high of 1.068 V and a low of 0.005 V, both at ss, 1.08 V, 25 C, 0.5 ns before the next change. Cold ss lies outside the range.
+
 The schematic walk (`make study`, ngspice-45) drives the cell from kit buffers through the 64 transitions of the cyclic de Bruijn sequence, with four `sg13g2_inv_1` on each output. Full tables are in `doc/study/walk/`.
 
 | Corner | Transitions not valid at 20 ns | Lowest high at 20 ns | Highest low at 20 ns |

@@ -57,13 +57,15 @@ The cell is tapless. Place `reaxt_tap_1` within 20 um (LU.a and LU.b) of it in e
 
 ## Operation
 
-Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change, the vector time that the library states for the cell. At 20 ns the schematic walk finds Cout after 010 and 100 to 110, or Sum after 011, 100 and 101 to 111, not yet valid at tt, and Cout after 100 to 110 at ss, highs that have passed two NMOS thresholds (`doc/study/walk_summary.md`).
+Drive the cell's outputs into `reaxt_rinv_1`, which turns the passed levels back into full-swing logic, and read them 1 us after the inputs change, the vector time that the library states for the cell. The table gives the process, supply and temperature in which the cell reads right. The weakest levels come from the run of `signoff run signoff/reaxt.toml` on commit 3610833. At 20 ns the schematic walk finds Cout after 010 and 100 to 110, or Sum after 011, 100 and 101 to 111, not yet valid at tt, and Cout after 100 to 110 at ss, highs that have passed two NMOS thresholds (`doc/study/walk_summary.md`).
 
 | Condition | Range |
 |---|---|
 | Vector time | 1 us (`step_ns = 1000`) |
-| Corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C) |
-| Outside the range | cold ss (1.08 V, -40 C): the walk finds a lowest high of 0.520 V and a highest low of 0.387 V at 1 us, and in the nominal window run a high lies 1.8 mV below the trip point of `reaxt_rinv_1`, which reads it wrong (`doc/study/window.md`) |
+| Process, supply and temperature | tt and ss, 1.08 to 1.2 V, 25 to 125 C. The spec row `axa3_slot_misreads` walks the cell in its shuttle slot (`benches/slot/reaxt_axa3_1.sp`) at both ends of the supply and of the temperature with each process, and every transition reads right at all eight. Points between the ends are not walked |
+| Weakest levels in that range | lowest high 0.660 V (Cout, ss, 1.08 V, 25 C), highest low 0.349 V (Cout, ss, 1.2 V, 25 C). The least margins to the trip point of `reaxt_rinv_1` at the same crossing are 143 mV for a high and 183 mV for a low, both at ss, 1.08 V, 25 C |
+| Sign-off corners | tt (1.2 V, 25 C) and ss (1.08 V, 125 C), which the Liberty, the logic check and the window rows hold |
+| Outside the range | any supply or temperature past the ends above, which no bench walks, and cold ss (1.08 V, -40 C), where the walk finds a lowest high of 0.520 V and a highest low of 0.387 V at 1 us, and in the nominal window run a high lies 1.8 mV below the trip point of `reaxt_rinv_1`, which reads it wrong (`doc/study/window.md`) |
 
 ## Sign-off
 
