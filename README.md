@@ -76,20 +76,20 @@ Every figure that is not met yet, and every cell, row and fault of the plan that
 
 `.ci/run` installs what the project uses, runs `make test`, builds every view, times the adder chains (`make paths`), places and routes the shuttle core, runs `signoff run signoff/reaxt.toml`, checks `kitfa` (`make kitfa-check`), regenerates the study (`make study`), simulates the ring oscillators (`make rings`) and prints `signoff/pending`, with the time that each stage took. It fails when the regenerated shuttle tables, chain timing, study, study sections of the datasheets or ring table differ from the committed ones.
 
-Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit 4d178ad, with an empty HOME, it took 3388 s and ended in `SIGNOFF PASS`, while a second clone of the same commit ran on the other 6 cores (`taskset -c 2-7`, 1490 s, also `SIGNOFF PASS`). The stages of the 2-core run took:
+Pinned to 2 cores (`taskset -c 0,1 .ci/run`) on a fresh clone of commit 3610833, with an empty HOME, it took 4771 s and ended in `SIGNOFF PASS`, while a second clone of the same commit ran on the other 6 cores (`taskset -c 2-7`, 1854 s, also `SIGNOFF PASS`) for its first 31 minutes. Both stay under the plan's 100 minutes on 2 cores. The stages of the two runs took:
 
-| Stage | Time (s) |
-|---|---|
-| install | 33 |
-| test | 130 |
-| views (cells, characterisation, Verilog) | 774 |
-| paths | 151 |
-| block | 369 |
-| signoff | 1232 |
-| study (`make kitfa-check` and `make study`) | 550 |
-| rings | 149 |
+| Stage | 2 cores (s) | 6 cores (s) |
+|---|---|---|
+| install | 36 | 33 |
+| test | 117 | 118 |
+| views (cells, characterisation, Verilog) | 630 | 220 |
+| paths | 168 | 56 |
+| block | 329 | 153 |
+| signoff | 2600 | 763 |
+| study (`make kitfa-check` and `make study`) | 589 | 320 |
+| rings | 302 | 191 |
 
-The study stage stays within the plan's 10 minutes, and its ngspice runs took 158 core-seconds for the walk, 93 for the window study's own runs, 601 for the study benches and 20 for the second readings. The ring simulations took 287 core-seconds at three corners. On commit 82849c4, before the rings, the same 2-core run took 3291 s.
+The signoff stage now also runs the shuttle-slot walks of every adder at eight crossings of process, supply and temperature (32 transients, `benches/slot/`). It took 2600 s on 2 cores, against 1232 s on commit 4d178ad, and its arcs check alone took 1211 s. The study stage stays within the plan's 10 minutes. On commit 4d178ad, before the slot walks, the same 2-core run took 3388 s.
 
 ## Repository layout
 

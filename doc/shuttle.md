@@ -167,7 +167,7 @@ The slots and rings are `dont_touch` from before the floorplan, so the resizer n
 
 Global placement counts the kitfa ring's cells at 64 % of its domain, so `PLACE_DENSITY` is 0.8, where the core without rings used 0.5. With the present cells, placement failed at 0.6, 0.68, 0.7 and 0.72 (GPL-0305), and at 0.7 with `OR_SEED` 2 and 3, and completed at 0.8 with `OR_SEED` 1, the flow's fixed seed. With the cells before them it had failed at 0.5, 0.65 and 0.75 and completed at 0.7 and 0.8.
 
-In the run of `.ci/run` pinned to 2 cores on commit 2deec0a, before the rings, ORFS took 165 s, of which global route took 64 s and detailed route 78 s, most of each in pin access. With the rings, in the 4-core run named above, ORFS took 118 s, of which global route took 35 s and detailed route 66 s. With the rings, in the run of `.ci/run` pinned to 2 cores on commit 4d178ad, the ORFS steps took 305 s by their own logs, of which global route took 108 s and detailed route 163 s, and the whole `make block` 369 s, within the plan's 12 minutes. With the present cells, in the 8-core run named above, the whole `make block` took 150 s.
+In the run of `.ci/run` pinned to 2 cores on commit 2deec0a, before the rings, ORFS took 165 s, of which global route took 64 s and detailed route 78 s, most of each in pin access. With the rings, in the 4-core run named above, ORFS took 118 s, of which global route took 35 s and detailed route 66 s. With the rings, in the run of `.ci/run` pinned to 2 cores on commit 4d178ad, the ORFS steps took 305 s by their own logs, of which global route took 108 s and detailed route 163 s, and the whole `make block` 369 s, within the plan's 12 minutes. With the present cells, in the 8-core run named above, the whole `make block` took 150 s, and in the run of `.ci/run` pinned to 2 cores on commit 3610833 it took 329 s.
 
 ## Timing
 

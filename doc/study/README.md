@@ -153,7 +153,7 @@ In the run of `make rings` on 8 workers on the working tree that redrew the adde
 
 Every command that runs ngspice takes `--workers N`, by default the number of CPUs that it may use (`nproc`), and prints its core-seconds. No document names the worker count, and every run is single-threaded, so the documents are the same on any count. The results read each REAXT cell's area from the figures of signoff's report, and `kitfa`'s from the sizes of its kit cells in the kit's cell LEF.
 
-In the 2-core CI run given under Continuous integration in the top-level guide, `make kitfa-check` and `make study` took 550 s together on 2 workers.
+In the 2-core CI run given under Continuous integration in the top-level guide, `make kitfa-check` and `make study` took 589 s together on 2 workers, and `make rings` 302 s.
 
 The plots keep their text as text and carry no date, creator or version. matplotlib is pinned to one version in `pyproject.toml`, so a regenerated plot equals the committed one byte for byte.
 
