@@ -22,7 +22,7 @@ def _judge(tmp_path, levels, supply=1.2):
              "tran 0.1n 2n", "meas tran half_volts find v(half) at=1n", *measures,
              *slot_walk.judge_lines(found), ".endc", ".end"]
     run = spice.run("\n".join(lines) + "\n", "judge", tmp_path)
-    return slot_walk.read_run("reaxt_axa1_1", run.log)
+    return slot_walk.read_run(run.log, restored=False)
 
 
 def _both_outputs(levels):
@@ -81,33 +81,33 @@ def test_an_output_with_no_low_read_is_refused():
 # reads of the cells
 
 def test_restored_outputs_are_read_inverted_at_the_d_pin():
-    found = {(read.transition, read.output): read for read in slot_walk.reads("reaxt_axa2_1")}
+    found = {(read.transition, read.output): read for read in slot_walk.reads("reaxt_axa2_1", ("Sum", "Cout"))}
     read = found[("010>110", "Cout")]
     print(f"AXA2 Cout after 010>110: {read}")
     assert (read.level, read.at_capture) == (1, 0)
-    read = {(r.transition, r.output): r for r in slot_walk.reads("reaxt_axa1_1")}[("010>011", "Cout")]
+    read = {(r.transition, r.output): r for r in slot_walk.reads("reaxt_axa1_1", ())}[("010>011", "Cout")]
     assert (read.level, read.at_capture) == (0, 0)
 
 
 def test_every_transition_is_read_once_for_each_output():
-    found = slot_walk.reads("reaxt_fa10_1")
+    found = slot_walk.reads("reaxt_fa10_1", ("Sum", "Cout"))
     assert len(found) == 128
     assert len({(read.transition, read.output) for read in found}) == 128
 
 
 def test_an_unknown_cell_is_refused():
     with pytest.raises(slot_walk.SlotWalkError, match="nokit_adder is no adder of the shuttle"):
-        slot_walk.deck("nokit_adder", 1e-6)
+        slot_walk.deck("nokit_adder", slot_walk.Slot(1e-6, ()))
 
 
 # committed benches and their rows
 
 def test_committed_decks_equal_their_generator():
-    periods = slot_walk.vector_times()
+    found = slot_walk.slots()
     for cell in slot_walk.CELLS:
         path = slot_walk.DECKS / f"{cell}.sp"
-        print(f"comparing {path.name} with a fresh render at {periods[cell] * 1e9:g} ns")
-        assert path.read_text(encoding="utf-8") == slot_walk.deck(cell, periods[cell])
+        print(f"comparing {path.name} with a fresh render at {found[cell].period * 1e9:g} ns")
+        assert path.read_text(encoding="utf-8") == slot_walk.deck(cell, found[cell])
 
 
 def test_signoff_walks_every_deck_at_both_ends_of_the_range():
@@ -130,23 +130,36 @@ def test_a_configuration_without_a_step_is_refused(tmp_path):
     text = slot_walk.CONFIGURATION.read_text(encoding="utf-8").replace("step_ns = 1000", 'step_ns = "1000"', 1)
     path.write_text(text, encoding="utf-8")
     with pytest.raises(slot_walk.SlotWalkError, match="states no positive step_ns"):
-        slot_walk.vector_times(path)
+        slot_walk.slots(path)
+
+
+def test_reduced_outputs_are_those_that_state_levels(tmp_path):
+    found = slot_walk.slots()
+    print({cell: slot.reduced for cell, slot in found.items()})
+    assert found["reaxt_axa2_1"].reduced == ("Sum", "Cout")
+    assert found["reaxt_axa1_1"].reduced == ()
+    assert found["reaxt_axa2_1"].period == pytest.approx(1e-6)
+    path = tmp_path / "reaxt.toml"
+    text = slot_walk.CONFIGURATION.read_text(encoding="utf-8").replace(
+        "levels = {Sum = [0.01, 0.97], Cout = [0.31, 0.84]}", "levels = {Cout = [0.31, 0.84]}", 1)
+    path.write_text(text, encoding="utf-8")
+    assert slot_walk.slots(path)["reaxt_axa2_1"].reduced == ("Cout",)
 
 
 def test_a_configuration_without_a_cell_is_refused(tmp_path):
     path = tmp_path / "reaxt.toml"
     path.write_text('[[cell]]\nname = "reaxt_axa1_1"\nstep_ns = 20\n', encoding="utf-8")
     with pytest.raises(slot_walk.SlotWalkError, match="no \\[\\[cell\\]\\] entry for reaxt_fa10_1"):
-        slot_walk.vector_times(path)
+        slot_walk.slots(path)
 
 
 def test_a_garbled_or_missing_configuration_is_refused(tmp_path):
     path = tmp_path / "reaxt.toml"
     path.write_text("[[cell]\nname =", encoding="utf-8")
     with pytest.raises(slot_walk.SlotWalkError, match="cannot read"):
-        slot_walk.vector_times(path)
+        slot_walk.slots(path)
     with pytest.raises(slot_walk.SlotWalkError, match="cannot read"):
-        slot_walk.vector_times(tmp_path / "none.toml")
+        slot_walk.slots(tmp_path / "none.toml")
 
 
 FIGURES = ("misreads = 0\nlowest_high_sum = 1.2\nhighest_low_sum = 0\n"
@@ -163,14 +176,14 @@ def test_a_garbled_log_is_refused(tmp_path, text, message):
     log = tmp_path / "ngspice.log"
     log.write_text(text, encoding="utf-8")
     with pytest.raises(slot_walk.SlotWalkError, match=message):
-        slot_walk.read_run("reaxt_axa1_1", log)
+        slot_walk.read_run(log, restored=False)
 
 
 def test_a_restored_cell_needs_its_trip_point(tmp_path):
     log = tmp_path / "ngspice.log"
     log.write_text(FIGURES, encoding="utf-8")
-    assert slot_walk.read_run("reaxt_axa1_1", log)[1] == []
+    assert slot_walk.read_run(log, restored=False)[1] == []
     with pytest.raises(slot_walk.SlotWalkError, match="measures missing"):
-        slot_walk.read_run("reaxt_axa2_1", log)
+        slot_walk.read_run(log, restored=True)
     with pytest.raises(slot_walk.SlotWalkError, match="no log"):
-        slot_walk.read_run("reaxt_axa2_1", tmp_path / "none.log")
+        slot_walk.read_run(tmp_path / "none.log", restored=True)

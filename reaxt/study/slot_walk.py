@@ -9,7 +9,7 @@ import time
 import tomllib
 
 from reaxt import spice
-from reaxt.study import bench, report, sequence, truth
+from reaxt.study import bench, report, sequence, truth, window
 
 CELLS = ("reaxt_fa10_1", "reaxt_axa1_1", "reaxt_axa2_1", "reaxt_axa3_1")
 OUTPUTS = ("Sum", "Cout")
@@ -17,7 +17,6 @@ RESTORER = "reaxt_rinv_1"
 CAPTURE = "sg13g2_sdfrbpq_1"
 DRIVER = "sg13g2_buf_2"
 WIRE_FARADS = 2e-15
-EDGE = 20e-12
 READ_BEFORE = 0.5e-9
 BAND = 0.3
 TRIP_SWEEP = 1.2
@@ -42,21 +41,12 @@ class SlotWalkError(Exception):
     pass
 
 
-@dataclasses.dataclass(frozen=True)
-class Crossing:
-    process: str
-    supply: float
-    temperature: float
-
-    @property
-    def name(self):
-        return f"{self.process}_{self.supply:g}V_{self.temperature:g}C".replace(".", "v")
-
-    def describe(self):
-        return f"{self.process}, {self.supply:g} V, {self.temperature:g} C"
+def crossing(process, supply, temperature):
+    name = f"{process}_{supply:g}V_{temperature:g}C".replace(".", "v")
+    return bench.Corner(name, MODELS[process], supply, temperature)
 
 
-CROSSINGS = tuple(Crossing(process, supply, temperature)
+CROSSINGS = tuple(crossing(process, supply, temperature)
                   for process in MODELS for supply in SUPPLIES for temperature in TEMPERATURES)
 
 
@@ -79,8 +69,14 @@ class Read:
 
 # cells and their slots
 
-def vector_times(configuration=CONFIGURATION):
-    """Each adder's stated vector time in seconds, from its step_ns in the sign-off configuration."""
+@dataclasses.dataclass(frozen=True)
+class Slot:
+    period: float
+    reduced: tuple
+
+
+def slots(configuration=CONFIGURATION):
+    """Each adder's stated vector time and its reduced-swing outputs, the ones that state levels, from the configuration."""
     path = pathlib.Path(configuration)
     try:
         table = tomllib.loads(path.read_text(encoding="utf-8"))
@@ -92,7 +88,8 @@ def vector_times(configuration=CONFIGURATION):
             step = entry.get("step_ns")
             if not isinstance(step, (int, float)) or isinstance(step, bool) or step <= 0:
                 raise SlotWalkError(f"{path}: {entry['name']} states no positive step_ns")
-            found[entry["name"]] = step * 1e-9
+            levels = entry.get("levels", {})
+            found[entry["name"]] = Slot(step * 1e-9, tuple(output for output in OUTPUTS if output in levels))
     missing = [cell for cell in CELLS if cell not in found]
     if missing:
         raise SlotWalkError(f"{path} has no [[cell]] entry for {report.listing(missing)}")
@@ -105,25 +102,19 @@ def check_cell(cell):
     return cell
 
 
-def reduced_outputs(cell):
-    """Outputs that the slot reads through a restoring stage: both of an XNOR adder, none of AXA1."""
-    return () if truth.CELLS[check_cell(cell)].sum_on_cin else OUTPUTS
-
-
 def output_net(cell, output):
     return "cin" if output == "Sum" and truth.CELLS[check_cell(cell)].sum_on_cin else output.lower()
 
 
-def capture_net(cell, output):
+def capture_net(cell, output, reduced):
     """Net at the capture flip-flop's D pin: after the restoring stage, or the output itself."""
     net = output_net(cell, output)
-    return f"{net}r" if output in reduced_outputs(cell) else net
+    return f"{net}r" if output in reduced else net
 
 
-def reads(cell):
+def reads(cell, reduced):
     """Every output of every transition of the cyclic sequence, with its level at the pin and at the D pin."""
     table = truth.cell_table(check_cell(cell))
-    reduced = reduced_outputs(cell)
     found = []
     for index, (before, after) in enumerate(sequence.transitions(sequence.walk_sequence())):
         label = f"{sequence.vector_name(before)}>{sequence.vector_name(after)}"
@@ -135,16 +126,10 @@ def reads(cell):
 
 # decks
 
-def source_points(vectors, bit, period):
-    """PWL points of one register output in units of the supply, the first vector held from time zero."""
-    points = [(0.0, sequence.vector_bits(vectors[0])[bit])]
-    for index in range(1, len(vectors)):
-        before, after = sequence.vector_bits(vectors[index - 1])[bit], sequence.vector_bits(vectors[index])[bit]
-        if before != after:
-            points += [(index * period, before), (index * period + EDGE, after)]
-    text = [f"{moment:.12g} {'{vdd}' if level else '0'}" for moment, level in points]
-    rows = [text[k:k + 8] for k in range(0, len(text), 8)]
-    return "\n".join("+ " + " ".join(row) for row in rows)
+def source_lines(vectors, bit, period):
+    """The window bench's PWL points of one register output, eight to a continuation line."""
+    points = window.source_points(vectors, bit, period)
+    return "\n".join("+ " + " ".join(points[k:k + 8]) for k in range(0, len(points), 8))
 
 
 def judge_lines(found):
@@ -173,12 +158,12 @@ def judge_lines(found):
     return lines
 
 
-def deck(cell, period):
+def deck(cell, slot):
     """The walk of one adder in its shuttle slot, in the form that signoff's [[bench]] takes."""
-    found = reads(cell)
+    period, reduced = slot.period, slot.reduced
+    found = reads(cell, reduced)
     walk = sequence.walk_sequence()
     vectors = [walk[-1]] + walk
-    reduced = reduced_outputs(cell)
     ceiling = min(bench.STEP_CEILING, period / 20)
     stop = len(vectors) * period + ceiling
     held = truth.read_label(round(period * 1e9))
@@ -196,7 +181,7 @@ def deck(cell, period):
         f"* register outputs: the cyclic sequence from its last vector, each held {held}",
     ]
     for bit, (pin, net) in enumerate((("X", "xs"), ("Y", "ys"), ("CIN", "cins"))):
-        lines += [f"V{pin} {net} 0 PWL(", source_points(vectors, bit, period) + " )"]
+        lines += [f"V{pin} {net} 0 PWL(", source_lines(vectors, bit, period) + " )"]
     lines += [
         "",
         "* the slot's drivers",
@@ -210,7 +195,7 @@ def deck(cell, period):
         "* wiring, restoring stages and the capture flip-flops' D pins, their clocks held low",
     ]
     for output in OUTPUTS:
-        net, data, name = output_net(cell, output), capture_net(cell, output), output.upper()
+        net, data, name = output_net(cell, output), capture_net(cell, output, reduced), output.upper()
         if output in reduced:
             lines += [f"CW{name} {net} 0 {WIRE_FARADS:g}", f"XR{name} {net} {data} vddl 0 {RESTORER}"]
         if data != "cin":
@@ -231,7 +216,7 @@ def deck(cell, period):
     for read in found:
         moment = f"{(read.index + 2) * period - READ_BEFORE:.12g}"
         lines.append(f"meas tran {read.pin} find v({output_net(cell, read.output)}) at={moment}")
-        lines.append(f"meas tran {read.capture} find v({capture_net(cell, read.output)}) at={moment}")
+        lines.append(f"meas tran {read.capture} find v({capture_net(cell, read.output, reduced)}) at={moment}")
 
     # misreads and passed levels
     lines += ["", "* misreads, and the lowest high and highest low at each pin", *judge_lines(found)]
@@ -239,41 +224,33 @@ def deck(cell, period):
 
 
 def write_decks(folder=DECKS, configuration=CONFIGURATION):
-    periods = vector_times(configuration)
+    found = slots(configuration)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
     for cell in CELLS:
         path = folder / f"{cell}.sp"
-        path.write_text(deck(cell, periods[cell]), encoding="utf-8")
+        path.write_text(deck(cell, found[cell]), encoding="utf-8")
         paths.append(path)
     return paths
 
 
 # own runs, outside signoff
 
-def header(cell, crossing, netlists):
-    lines = [f"* REAXT shuttle-slot walk of {cell} at {crossing.describe()}",
-             f".lib cornerMOSlv.lib {MODELS[crossing.process]}", ".include sg13g2_stdcell.spice"]
-    lines += [f".include \"{pathlib.Path(path).resolve()}\"" for path in netlists]
-    lines += [f".temp {crossing.temperature:g}", f".param vdd={crossing.supply:g}"]
-    return "\n".join(lines) + "\n"
-
-
 def netlist(cell, folder):
     path = pathlib.Path(folder) / f"{cell}.spice"
     if not path.is_file():
         raise SlotWalkError(f"no netlist of {cell} at {path}; run signoff extract signoff/reaxt.toml {cell}")
-    return path
+    return path.resolve()
 
 
-def read_run(cell, log):
+def read_run(log, restored):
     """The figures that a walk prints and the transitions that it misread, refusing a log that lacks one."""
     path = pathlib.Path(log)
     if not path.is_file():
         raise SlotWalkError(f"no log at {path}")
     names = ["misreads"] + [f"{side}_{output.lower()}" for output in OUTPUTS for side in ("lowest_high", "highest_low")]
-    if reduced_outputs(cell):
+    if restored:
         names.append("trip")
     try:
         figures = spice.read_measures(path, names)
@@ -286,8 +263,8 @@ def read_run(cell, log):
     return figures, misread
 
 
-def summary(cell, crossing, figures, misread):
-    parts = [f"{cell} at {crossing.describe()}: {len(misread)} misread"]
+def summary(cell, corner, figures, misread):
+    parts = [f"{cell} at {corner.describe()}: {len(misread)} misread"]
     for output in OUTPUTS:
         parts.append(f"{output} lowest high {figures[f'lowest_high_{output.lower()}']:.3f} V, "
                      f"highest low {figures[f'highest_low_{output.lower()}']:.3f} V")
@@ -302,8 +279,8 @@ def main(arguments=None):
     parser.add_argument("--decks", action="store_true", help="write the signoff benches into benches/slot")
     parser.add_argument("--workers", type=int, default=spice.DEFAULT_WORKERS)
     parser.add_argument("--cells", nargs="+", default=list(CELLS), choices=list(CELLS))
-    parser.add_argument("--crossings", nargs="+", default=[crossing.name for crossing in CROSSINGS],
-                        choices=[crossing.name for crossing in CROSSINGS])
+    parser.add_argument("--crossings", nargs="+", default=[corner.name for corner in CROSSINGS],
+                        choices=[corner.name for corner in CROSSINGS])
     parser.add_argument("--netlists", default=str(EXTRACTED))
     parser.add_argument("--configuration", default=str(CONFIGURATION))
     parser.add_argument("--results", default=str(RESULTS))
@@ -316,17 +293,18 @@ def main(arguments=None):
             return 0
 
         # one walk of each cell at each crossing
-        periods = vector_times(options.configuration)
-        chosen = [crossing for crossing in CROSSINGS if crossing.name in options.crossings]
+        found = slots(options.configuration)
+        chosen = [corner for corner in CROSSINGS if corner.name in options.crossings]
         jobs, plans = [], []
         for cell in options.cells:
             netlists = [netlist(cell, options.netlists)]
-            if reduced_outputs(cell):
+            if found[cell].reduced:
                 netlists.append(netlist(RESTORER, options.netlists))
-            text = deck(cell, periods[cell]).split("\n", 1)[1]
-            for crossing in chosen:
-                jobs.append((header(cell, crossing, netlists) + text, f"{cell}_{crossing.name}", options.results))
-                plans.append((cell, crossing))
+            text = window.body(deck(cell, found[cell]))
+            for corner in chosen:
+                title = f"REAXT shuttle-slot walk of {cell} at {corner.describe()}"
+                jobs.append((window.header(title, corner, netlists) + text, f"{cell}_{corner.name}", options.results))
+                plans.append((cell, corner))
         print(f"walking {len(options.cells)} cells at {len(chosen)} crossings on {options.workers} workers")
         start = time.monotonic()
         runs = spice.run_pool(jobs, options.workers)
@@ -335,10 +313,10 @@ def main(arguments=None):
 
         # figures
         results = []
-        for (cell, crossing), run in zip(plans, runs):
-            figures, misread = read_run(cell, run.log)
-            print(summary(cell, crossing, figures, misread))
-            results.append({"cell": cell, "crossing": crossing.name, "figures": figures, "misread": misread})
+        for (cell, corner), run in zip(plans, runs):
+            figures, misread = read_run(run.log, bool(found[cell].reduced))
+            print(summary(cell, corner, figures, misread))
+            results.append({"cell": cell, "crossing": corner.name, "figures": figures, "misread": misread})
     except (SlotWalkError, spice.SpiceError) as error:
         print(f"slot walk: {error}", file=sys.stderr)
         return 2

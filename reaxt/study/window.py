@@ -88,14 +88,14 @@ def reads(cell):
     return found
 
 
-def source_points(vectors, bit):
-    """PWL points of one input in units of the supply, the first vector held from time zero."""
+def source_points(vectors, bit, hold=HOLD):
+    """PWL points of one input in units of the supply, each "time level", the first vector held from time zero."""
     points = [(0.0, sequence.vector_bits(vectors[0])[bit])]
     for index in range(1, len(vectors)):
         before, after = sequence.vector_bits(vectors[index - 1])[bit], sequence.vector_bits(vectors[index])[bit]
         if before != after:
-            points += [(index * HOLD, before), (index * HOLD + EDGE, after)]
-    return " ".join(f"{moment:.12g} {'{vdd}' if level else '0'}" for moment, level in points)
+            points += [(index * hold, before), (index * hold + EDGE, after)]
+    return [f"{moment:.12g} {'{vdd}' if level else '0'}" for moment, level in points]
 
 
 def deck(cell):
@@ -117,7 +117,7 @@ def deck(cell):
         f"* vectors {' '.join(SEQUENCES[cell])} (X Y Cin), each held {HOLD * 1e6:g} us",
     ]
     for bit, (pin, net) in enumerate((("X", "xs"), ("Y", "ys"), ("CIN", "cins"))):
-        lines.append(f"V{pin} {net} 0 PWL({source_points(vectors, bit)})")
+        lines.append(f"V{pin} {net} 0 PWL({' '.join(source_points(vectors, bit))})")
     lines += [
         "",
         "* drivers, each reaching its pin through a 0 V source",
